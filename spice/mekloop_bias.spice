@@ -1,0 +1,3 @@
+* mekloop_bias: placeholder until its owner writes it
+.subckt mekloop_bias
+.ends

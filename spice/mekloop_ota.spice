@@ -1,0 +1,3 @@
+* mekloop_ota: placeholder until its owner writes it
+.subckt mekloop_ota
+.ends

@@ -1,0 +1,3 @@
+* mekloop_quantizer: placeholder until its owner writes it
+.subckt mekloop_quantizer
+.ends
