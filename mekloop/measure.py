@@ -1,0 +1,111 @@
+"""Measurements on the modulator's output records."""
+
+import numpy as np
+
+SINC2_LENGTH = 64
+LOGIC_MARGIN = 0.2
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def logic_levels(volts, vdd):
+    """Digital levels of sampled node voltages; a level near mid-rail is an error."""
+    volts = np.asarray(volts, dtype=float)
+    if volts.size == 0 or not np.all(np.isfinite(volts)):
+        raise MeasurementError("empty or non-numeric logic samples")
+    high = volts > (1 - LOGIC_MARGIN) * vdd
+    low = volts < LOGIC_MARGIN * vdd
+    if not np.all(high | low):
+        bad = int(np.count_nonzero(~(high | low)))
+        raise MeasurementError(f"{bad} logic samples lie between the rails")
+    return high.astype(int)
+
+
+def code_values(d0, d1, d2):
+    """Thermometer bits to the DAC level in units of VFS: -1, -1/3, 1/3 or 1."""
+    bits = np.vstack([np.asarray(d0), np.asarray(d1), np.asarray(d2)]).astype(int)
+    if np.any((bits != 0) & (bits != 1)):
+        raise MeasurementError("code bits must be 0 or 1")
+
+    # bubbles
+    # A thermometer code never has a set bit above a clear one.
+    if np.any((bits[1] > bits[0]) | (bits[2] > bits[1])):
+        raise MeasurementError("code is not a thermometer code")
+    return (2.0 * bits.sum(axis=0) - 3.0) / 3.0
+
+
+def sinc2_weights(length=SINC2_LENGTH):
+    """Triangle of two cascaded boxcars of `length` clocks, normalised to 1."""
+    box = np.ones(length)
+    weights = np.convolve(box, box)
+    return weights / weights.sum()
+
+
+def sinc2_mean(values, length=SINC2_LENGTH):
+    """Mean code over 2 x length clocks, weighted as a first sinc2 decimator stage.
+
+    The triangle spans 2 length - 1 codes; the window must hold at least that many.
+    """
+    values = np.asarray(values, dtype=float)
+    weights = sinc2_weights(length)
+    if values.size < weights.size or not np.all(np.isfinite(values)):
+        raise MeasurementError(f"need {weights.size} finite codes, got {values.size}")
+    return float(np.dot(weights, values[: weights.size]))
+
+
+def tracking_error_pct(mean_code, vin, vfs=0.6):
+    """|mean code - vin / VFS| in percent of full scale."""
+    return 100.0 * abs(mean_code - vin / vfs)
+
+
+def sqndr_db(values, tone_bin, band_bin):
+    """In-band signal to quantization noise and distortion ratio of a coherent record.
+
+    The mean is removed before a Hann window, so DC leaves no skirt. The tone
+    owns its bin and one bin either side; bins 1 to band_bin hold everything else.
+    """
+    values = np.asarray(values, dtype=float)
+    n = values.size
+    if n < 16 or not np.all(np.isfinite(values)):
+        raise MeasurementError("record too short or not numeric")
+    if not 2 <= tone_bin <= band_bin - 2 or band_bin >= n // 2:
+        raise MeasurementError("tone must lie inside the band with a bin to spare")
+    window = np.hanning(n + 1)[:n]
+    spectrum = np.abs(np.fft.rfft((values - values.mean()) * window)) ** 2
+    signal_bins = [tone_bin - 1, tone_bin, tone_bin + 1]
+    signal = spectrum[signal_bins].sum()
+    noise = spectrum[1 : band_bin + 1].sum() - signal
+    if signal <= 0:
+        raise MeasurementError("no tone in the record")
+    if noise <= 0:
+        return float("inf")
+    return float(10.0 * np.log10(signal / noise))
+
+
+def power_uw(sources):
+    """Power delivered by the bench's sources, from (volts, mean branch current) pairs.
+
+    ngspice counts a branch current positive into the source's + node, so a source
+    delivers -V x I.
+    """
+    total = 0.0
+    for volts, amps in sources:
+        if not (np.isfinite(volts) and np.isfinite(amps)):
+            raise MeasurementError("non-numeric source voltage or current")
+        total += -volts * amps
+    return total * 1e6
+
+
+def read_columns(path, columns):
+    """Columns of an ngspice wrdata file (time, value pairs), as arrays of one time base."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read {path}: {error}") from error
+    if table.shape[1] != 2 * columns or table.shape[0] == 0:
+        raise MeasurementError(f"{path}: expected {2 * columns} columns, got {table.shape[1]}")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: non-numeric values")
+    return table[:, 0], [table[:, 2 * k + 1] for k in range(columns)]

@@ -1,0 +1,135 @@
+import numpy as np
+import pytest
+
+from mekloop.measure import (
+    MeasurementError,
+    code_values,
+    logic_levels,
+    power_uw,
+    read_columns,
+    sinc2_mean,
+    sinc2_weights,
+    sqndr_db,
+    tracking_error_pct,
+)
+
+
+def test_code_values_levels():
+    d0 = [0, 1, 1, 1]
+    d1 = [0, 0, 1, 1]
+    d2 = [0, 0, 0, 1]
+    assert np.allclose(code_values(d0, d1, d2), [-1, -1 / 3, 1 / 3, 1])
+
+
+def test_code_values_rejects_bubble_and_garbage():
+    with pytest.raises(MeasurementError):
+        code_values([0], [1], [0])
+    with pytest.raises(MeasurementError):
+        code_values([2], [0], [0])
+
+
+def test_logic_levels():
+    assert list(logic_levels([0.01, 1.79, 1.75], 1.8)) == [0, 1, 1]
+    with pytest.raises(MeasurementError):
+        logic_levels([0.0, 0.9], 1.8)
+    with pytest.raises(MeasurementError):
+        logic_levels([], 1.8)
+    with pytest.raises(MeasurementError):
+        logic_levels([0.0, float("nan")], 1.8)
+
+
+def test_sinc2_weights_triangle():
+    weights = sinc2_weights(64)
+    assert weights.size == 127
+    assert weights.sum() == pytest.approx(1.0)
+    assert np.argmax(weights) == 63
+    assert weights[0] == pytest.approx(weights[-1])
+    assert weights[63] == pytest.approx(64 / 4096)
+
+
+def test_sinc2_mean_known_answers():
+    assert sinc2_mean(np.full(128, 1 / 3)) == pytest.approx(1 / 3)
+
+    # a ramp averages to its centre sample
+    assert sinc2_mean(np.arange(128.0)) == pytest.approx(63.0)
+
+    # the triangle weights the window's centre, not its start
+    step = np.concatenate([np.full(32, 1.0), np.full(96, -1.0)])
+    plain = step[:127].mean()
+    assert sinc2_mean(step) < plain
+
+
+def test_sinc2_mean_rejects_short_or_garbled():
+    with pytest.raises(MeasurementError):
+        sinc2_mean(np.zeros(100))
+    values = np.zeros(128)
+    values[5] = np.nan
+    with pytest.raises(MeasurementError):
+        sinc2_mean(values)
+
+
+def test_tracking_error():
+    assert tracking_error_pct(0.5, 0.3) == pytest.approx(0.0)
+    assert tracking_error_pct(0.5, 0.303) == pytest.approx(0.5)
+    assert tracking_error_pct(-0.5, 0.3) == pytest.approx(100.0)
+    assert tracking_error_pct(0.5, 0.3, vfs=0.3) == pytest.approx(50.0)
+
+
+def _sine(n, tone_bin, amplitude=0.7):
+    return amplitude * np.sin(2 * np.pi * tone_bin * np.arange(n) / n)
+
+
+def test_sqndr_white_noise_known_answer():
+    n, tone_bin, band_bin, sigma = 16384, 11, 128, 1e-3
+    rng = np.random.default_rng(7)
+    record = _sine(n, tone_bin) + rng.normal(0, sigma, n)
+    noise_bins = band_bin - 3
+    expected = 10 * np.log10((0.7**2 / 2) / (sigma**2 * noise_bins / (n / 2)))
+    assert sqndr_db(record, tone_bin, band_bin) == pytest.approx(expected, abs=1.0)
+
+    # twice the noise voltage must read 6 dB lower
+    rng = np.random.default_rng(7)
+    louder = _sine(n, tone_bin) + rng.normal(0, 2 * sigma, n)
+    assert sqndr_db(louder, tone_bin, band_bin) == pytest.approx(expected - 6.0, abs=1.0)
+
+
+def test_sqndr_counts_in_band_harmonic_only():
+    n = 1024
+    tone = _sine(n, 2)
+    third = 0.7e-3 * np.sin(2 * np.pi * 6 * np.arange(n) / n)
+    assert sqndr_db(tone + third, 2, 8) == pytest.approx(60.0, abs=0.1)
+    beyond = 0.7e-3 * np.sin(2 * np.pi * 12 * np.arange(n) / n)
+    assert sqndr_db(tone + beyond + 1e-9 * _sine(n, 5), 2, 8) > 100
+
+
+def test_sqndr_rejects_bad_setups():
+    with pytest.raises(MeasurementError):
+        sqndr_db(_sine(1024, 1), 1, 8)
+    with pytest.raises(MeasurementError):
+        sqndr_db(_sine(8, 2), 2, 8)
+    with pytest.raises(MeasurementError):
+        sqndr_db(np.zeros(1024), 2, 8)
+
+
+def test_power_sums_delivered_power_in_any_order():
+    sources = [(1.8, -10e-6), (1.2, -1e-6), (0.6, 1e-6)]
+    assert power_uw(sources) == pytest.approx(18.6)
+    assert power_uw(list(reversed(sources))) == pytest.approx(18.6)
+    assert power_uw([(1.8, 10e-6)]) == pytest.approx(-18.0)
+    with pytest.raises(MeasurementError):
+        power_uw([(1.8, float("nan"))])
+
+
+def test_read_columns(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text("0 1 0 2\n1 3 1 4\n")
+    time, (first, second) = read_columns(good, 2)
+    assert list(time) == [0, 1] and list(first) == [1, 3] and list(second) == [2, 4]
+    with pytest.raises(MeasurementError):
+        read_columns(good, 3)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 x\n")
+    with pytest.raises(MeasurementError):
+        read_columns(garbled, 2)
+    with pytest.raises(MeasurementError):
+        read_columns(tmp_path / "missing.txt", 2)

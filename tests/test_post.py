@@ -1,0 +1,100 @@
+import numpy as np
+import pytest
+
+from mekloop import post
+
+TS = 156.25e-9
+
+
+def write_record(folder, codes, done_at, bank=6, vdd=1.8):
+    """A codes.txt as the loop decks write it: four samples a clock, time and value pairs."""
+    clocks = len(codes)
+    rows = []
+    for k in range(clocks):
+        n = codes[k]
+        bits = [n >= 1, n >= 2, n >= 3, k >= done_at] + [(bank >> b) & 1 for b in range(4)]
+        for phase in range(post.SAMPLES_PER_CLOCK):
+            t = (k + phase / post.SAMPLES_PER_CLOCK) * TS
+            row = []
+            for bit in bits:
+                row += [t, vdd * bit]
+            rows.append(row)
+    np.savetxt(folder / "codes.txt", rows)
+
+
+def write_power(folder, lines="vdd 1.8 -50e-6\nvrefp 1.2 -2e-6\nvrefn 0.6 2e-6\n"):
+    (folder / "power.txt").write_text(lines)
+
+
+def run(monkeypatch, folder, bench, vin=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    if vin is not None:
+        monkeypatch.setenv("SIGNOFF_VIN", str(vin))
+    return post.main(["post", bench])
+
+
+def test_loop_dc_known_record(tmp_path, monkeypatch, capsys):
+    # codes 2 and 1 alternate: levels 1/3 and -1/3 average to 0
+    codes = [0] * 44 + [2, 1] * 64 + [0] * 4
+    write_record(tmp_path, codes, done_at=40, bank=9)
+    write_power(tmp_path)
+    assert run(monkeypatch, tmp_path, "loop_dc", vin=0.003) == 0
+    out = capsys.readouterr().out
+    assert "done_clock = 40" in out
+    assert "cal_code = 9" in out
+    assert "error_pct = 0.5000" in out
+    assert "power_uw = 91.20" in out
+
+
+def test_loop_dc_sign_of_input(tmp_path, monkeypatch, capsys):
+    codes = [0] * 44 + [3, 2] * 64
+    write_record(tmp_path, codes, done_at=40)
+    write_power(tmp_path)
+    assert run(monkeypatch, tmp_path, "loop_dc", vin=0.4) == 0
+    assert "error_pct = 0.0000" in capsys.readouterr().out
+    assert run(monkeypatch, tmp_path, "loop_dc", vin=-0.4) == 0
+    assert "error_pct = 133.3333" in capsys.readouterr().out
+
+
+def test_loop_dc_refuses_late_or_missing_done(tmp_path, monkeypatch):
+    codes = [1] * 180
+    write_record(tmp_path, codes, done_at=50)
+    write_power(tmp_path)
+    assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 1
+    write_record(tmp_path, codes, done_at=30)
+    assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 1
+    write_record(tmp_path, codes, done_at=1000)
+    assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 1
+
+
+def test_loop_dc_refuses_garbled_inputs(tmp_path, monkeypatch):
+    codes = [0] * 44 + [2, 1] * 64
+    write_record(tmp_path, codes, done_at=40)
+    write_power(tmp_path, "vdd 1.8 nonsense\n")
+    assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 1
+    (tmp_path / "power.txt").unlink()
+    assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 1
+    write_power(tmp_path)
+    (tmp_path / "codes.txt").write_text("0 1 0\n")
+    assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 1
+    monkeypatch.delenv("SIGNOFF_VIN", raising=False)
+    write_record(tmp_path, codes, done_at=40)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["post", "loop_dc"]) == 1
+
+
+def test_loop_sine_needs_a_whole_record(tmp_path, monkeypatch):
+    n = np.arange(post.SINE_RECORD)
+    level = np.round(1.5 + 1.49 * np.sin(2 * np.pi * post.SINE_TONE_BIN * n / post.SINE_RECORD))
+    codes = [0] * 44 + [int(c) for c in level]
+    write_record(tmp_path, codes, done_at=40)
+    assert run(monkeypatch, tmp_path, "loop_sine") == 0
+    write_record(tmp_path, codes[:500], done_at=40)
+    assert run(monkeypatch, tmp_path, "loop_sine") == 1
+
+
+def test_usage():
+    assert post.main(["post"]) == 2
+    assert post.main(["post", "loop_other"]) == 2
