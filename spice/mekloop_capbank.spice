@@ -2,24 +2,20 @@
 .subckt mekloop_capbank top bot b0 b1 b2 b3 vdd vss cnom=1e-12
 
 * unit sizes
-* A square MIM of area C / 2 fF/um2. The fixed part is 0.75 cnom and the
-* binary units sum to 0.61 cnom, so code 15 gives 1.36 cnom.
-.param cfix_side = {sqrt(0.75 * cnom / 2e-15)}
-.param cunit = {0.61 / 15 * cnom}
-.param side1 = {sqrt(1 * cunit / 2e-15)}
-.param side2 = {sqrt(2 * cunit / 2e-15)}
-.param side4 = {sqrt(4 * cunit / 2e-15)}
-.param side8 = {sqrt(8 * cunit / 2e-15)}
+* Square MIM plates of area C / 2 fF/um2. The fixed part is 0.75 cnom and the
+* binary units sum to 0.61 cnom, so code 15 gives 1.36 cnom. Sides are written
+* out on each device because subcircuit-local .param lines break when the cell
+* is listed twice in one netlist.
 
 * fixed part
 * Bottom plate (c0, metal 3) on the driven top node, away from the virtual ground.
-xcfix top bot sky130_fd_pr__cap_mim_m3_1 w={cfix_side} l={cfix_side}
+xcfix top bot sky130_fd_pr__cap_mim_m3_1 w={sqrt(0.75 * cnom / 2e-15)} l={sqrt(0.75 * cnom / 2e-15)}
 
 * binary units
-xc0 top s0 sky130_fd_pr__cap_mim_m3_1 w={side1} l={side1}
-xc1 top s1 sky130_fd_pr__cap_mim_m3_1 w={side2} l={side2}
-xc2 top s2 sky130_fd_pr__cap_mim_m3_1 w={side4} l={side4}
-xc3 top s3 sky130_fd_pr__cap_mim_m3_1 w={side8} l={side8}
+xc0 top s0 sky130_fd_pr__cap_mim_m3_1 w={sqrt(1 * 0.61 / 15 * cnom / 2e-15)} l={sqrt(1 * 0.61 / 15 * cnom / 2e-15)}
+xc1 top s1 sky130_fd_pr__cap_mim_m3_1 w={sqrt(2 * 0.61 / 15 * cnom / 2e-15)} l={sqrt(2 * 0.61 / 15 * cnom / 2e-15)}
+xc2 top s2 sky130_fd_pr__cap_mim_m3_1 w={sqrt(4 * 0.61 / 15 * cnom / 2e-15)} l={sqrt(4 * 0.61 / 15 * cnom / 2e-15)}
+xc3 top s3 sky130_fd_pr__cap_mim_m3_1 w={sqrt(8 * 0.61 / 15 * cnom / 2e-15)} l={sqrt(8 * 0.61 / 15 * cnom / 2e-15)}
 
 * unit switches
 * Transmission gates on the virtual-ground side, where the node sits near 0.9 V

@@ -1,0 +1,24 @@
+mekloop loop with a -3 dBFS sine, transistor level with the calibration logic
+.include spice/mekloop_int1.spice
+.include spice/mekloop_int2.spice
+.include spice/mekloop_cal.spice
+.include spice/mekloop.spice
+.include benches/loop_bench.spice
+
+* input: 12.5 kHz, bin 2 of the 1024-clock record, so the third harmonic
+* falls in band; 0.42479 V differential peak is -3 dBFS of 0.6 V
+vinp inp_s 0 sin(0.9 0.212395 12.5k)
+vinn inn_s 0 sin(0.9 -0.212395 12.5k)
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* 44 clocks of start-up and calibration, then the 1024-clock record
+.tran 39.0625n 167.1u
+
+.control
+save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+run
+linearize v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+wrdata codes.txt v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+.endc
+.end
