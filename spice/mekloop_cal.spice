@@ -1,0 +1,30 @@
+* mekloop_cal: calibration logic (rtl/mekloop_cal.sv) in Icarus through d_cosim
+.subckt mekloop_cal clk rst_n tout b0 b1 b2 b3 tdis tchg tclk hold cal_done vdd vss
+
+* input bridges
+ain [clk rst_n tout] [dclk drst_n dtout] cal_in
+.model cal_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=20p fall_delay=20p
+
+* logic
+* Build it with `make rtl` first. signoff puts the project root in for $ROOT,
+* because ngspice runs in its own folder under build/signoff. Icarus hands
+* the code vector over MSB first, hence dcode3 ahead of dcode0.
+alogic [dclk drst_n dtout] [dcode3 dcode2 dcode1 dcode0 dtdis dtchg dtclk dhold dcal_done] cal_logic
+.model cal_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/mekloop_cal.vvp"] delay=300p
+
+* output bridges
+aout [dcode3 dcode2 dcode1 dcode0 dtdis dtchg dtclk dhold dcal_done]
++ [lb3 lb2 lb1 lb0 ltdis ltchg ltclk lhold lcal_done] cal_out
+.model cal_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=200p t_fall=200p
+
+* output buffers
+xbuf0 lb0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbuf1 lb1 vss vss vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbuf2 lb2 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbuf3 lb3 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_2
+xbufdis ltdis vss vss vdd vdd tdis sky130_fd_sc_hd__buf_2
+xbufchg ltchg vss vss vdd vdd tchg sky130_fd_sc_hd__buf_2
+xbufclk ltclk vss vss vdd vdd tclk sky130_fd_sc_hd__buf_2
+xbufhold lhold vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
+xbufdone lcal_done vss vss vdd vdd cal_done sky130_fd_sc_hd__buf_2
+.ends mekloop_cal
