@@ -1,8 +1,9 @@
 * mekloop loop benches: supplies, references, clock, reset and loads
 
 * simulator
-* KLU and no step limit: the loop runs are the project's longest.
-.options klu
+* KLU, device bypass and no step limit, because the loop runs are the
+* project's longest. Bypass alone took a 19-clock run from 57 s to 44 s.
+.options klu bypass=1
 
 * supply
 * The bench's drivers run from their own supply, so power counts the IP alone.

@@ -16,7 +16,7 @@ rinn inn_s inn 50
 .tran 39.0625n 27.5u
 
 .control
-save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(vdd) i(vsupply) i(vrefp) i(vrefn) i(vcm) i(vqp) i(vqn)
+save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh) v(vdd) i(vsupply) i(vrefp) i(vrefn) i(vcm) i(vqp) i(vqn)
 run
 meas tran i_vdd avg i(vsupply) from=6.8855u to=26.8855u
 meas tran i_vrefp avg i(vrefp) from=6.8855u to=26.8855u
@@ -31,7 +31,7 @@ echo "vrefn 0.6 $&i_vrefn" >> power.txt
 echo "vcm 0.9 $&i_vcm" >> power.txt
 echo "vqp 1.25 $&i_vqp" >> power.txt
 echo "vqn 0.55 $&i_vqn" >> power.txt
-linearize v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
-wrdata codes.txt v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+linearize v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
+wrdata codes.txt v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 .endc
 .end

@@ -16,9 +16,9 @@ rinn inn_s inn 50
 .tran 39.0625n 167.1u
 
 .control
-save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 run
-linearize v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
-wrdata codes.txt v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
+linearize v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
+wrdata codes.txt v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 .endc
 .end

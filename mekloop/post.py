@@ -20,13 +20,15 @@ from mekloop.measure import (
 # record layout shared with benches/loop_dc.sp and benches/loop_sine.sp
 SAMPLES_PER_CLOCK = 4
 SAMPLE_PHASE = 1
+LATCH_PHASE = 2
 WINDOW_START = 44
 DONE_BEFORE_WINDOW = 8
 DC_WINDOW = 128
 SINE_RECORD = 1024
 SINE_TONE_BIN = 2
 BAND_BIN = 8
-COLUMNS = ("d0", "d1", "d2", "cal_done", "b0", "b1", "b2", "b3")
+COLUMNS = ("d0", "d1", "d2", "cal_done", "b0", "b1", "b2", "b3", "ql", "qm", "qh")
+LATCHES = (("d0", "ql"), ("d1", "qm"), ("d2", "qh"))
 
 
 def clock_samples(folder, vdd):
@@ -34,8 +36,22 @@ def clock_samples(folder, vdd):
     _, columns = read_columns(Path(folder) / "codes.txt", len(COLUMNS))
     levels = {}
     for name, volts in zip(COLUMNS, columns):
-        levels[name] = logic_levels(volts[SAMPLE_PHASE::SAMPLES_PER_CLOCK], vdd)
+        phase = LATCH_PHASE if name in dict(LATCHES).values() else SAMPLE_PHASE
+        levels[name] = logic_levels(volts[phase::SAMPLES_PER_CLOCK], vdd)
     return levels
+
+
+def retime_errors(levels, first, stop):
+    """Clocks whose retimed code differs from the SR latches just before the falling edge.
+
+    The comparators' SR latches are sampled before the falling edge of clock k and
+    the flip-flops' outputs in clock k + 1, so the two must agree bit for bit.
+    """
+    errors = 0
+    for k in range(first, stop - 1):
+        if any(levels[flop][k + 1] != levels[latch][k] for flop, latch in LATCHES):
+            errors += 1
+    return errors
 
 
 def done_clock(levels):
@@ -91,6 +107,7 @@ def loop_dc(folder, vdd, vin):
     levels = clock_samples(folder, vdd)
     values, first = window_codes(levels, DC_WINDOW)
     mean = sinc2_mean(values)
+    print(f"retime_errors = {retime_errors(levels, WINDOW_START, WINDOW_START + DC_WINDOW)}")
     print(f"done_clock = {first}")
     print(f"cal_code = {bank_code(levels)}")
     print(f"mean_code = {mean:.5f}")
@@ -102,6 +119,7 @@ def loop_sine(folder, vdd):
     levels = clock_samples(folder, vdd)
     values, first = window_codes(levels, SINE_RECORD)
     np.savetxt(Path(folder) / "bitstream.txt", values, fmt="%.6f")
+    print(f"retime_errors = {retime_errors(levels, WINDOW_START, WINDOW_START + SINE_RECORD)}")
     print(f"done_clock = {first}")
     print(f"cal_code = {bank_code(levels)}")
     print(f"sqndr_db = {sqndr_db(values, SINE_TONE_BIN, BAND_BIN):.2f}")

@@ -16,6 +16,13 @@ OSR = 64
 LEVELS = np.array([-1.0, -1.0 / 3.0, 1.0 / 3.0, 1.0])
 THRESHOLDS = np.array([-2.0 / 3.0, 0.0, 2.0 / 3.0])
 
+# DAC unit (spice/mekloop_runit.spice): ten res_high_po segments, W = 2 um, L = 183.6 um,
+# each with the kit's poly-to-substrate capacitance of 0.106 fF/um2 over W x (L + 2.08 um)
+UNIT_R = 300e3
+UNIT_SEGMENTS = 10
+SEGMENT_AREA_UM2 = 2 * (183.6 + 2.08)
+POLY_CAP_F_PER_UM2 = 0.106e-15
+
 # component values of the integrators, as drawn in spice/
 R1 = 100e3
 C1 = 1.5625e-12
@@ -29,6 +36,12 @@ def coefficients(r1, c1, r2, c2, rz, ts=TS):
     tau1 = r1 * c1
     tau2 = r2 * c2
     return ts * ts / (tau1 * tau2), (rz / r2) * ts / tau1
+
+
+def unit_delay(r=UNIT_R, segments=UNIT_SEGMENTS):
+    """Current delay of a distributed RC line into a virtual ground, RC/6, in clocks."""
+    capacitance = segments * SEGMENT_AREA_UM2 * POLY_CAP_F_PER_UM2
+    return r * capacitance / 6 / TS
 
 
 def simulate(coef1, coef2, delay, samples, amplitude, tone_bin, k=0.5, settle=256, dc=0.0):
@@ -88,6 +101,12 @@ def main():
     for delay in (0.03, 0.5):
         sqnr = ideal_sqnr(coef1, coef2, delay, args.samples)
         print(f"sqnr_{delay:g}ts_db = {sqnr:.1f}")
+
+    # the retimed half clock plus the DAC units' distributed delay
+    extra = unit_delay()
+    print(f"dac_unit_delay_ts = {extra:.3f}")
+    sqnr = ideal_sqnr(coef1, coef2, 0.5 + extra, args.samples)
+    print(f"sqnr_with_unit_delay_db = {sqnr:.1f}")
 
 
 if __name__ == "__main__":

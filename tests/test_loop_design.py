@@ -41,3 +41,9 @@ def test_no_direct_path_loses_the_loop():
 def test_delay_outside_a_clock_is_refused():
     with pytest.raises(ValueError):
         loop_design.simulate(0.65, 0.90, 1.5, 64, 0.5, 1)
+
+
+def test_unit_delay_is_rc_over_six():
+    # 300 kohm over 0.394 pF of poly to substrate: 19.7 ns, 0.126 clocks
+    assert loop_design.unit_delay() == pytest.approx(0.126, abs=0.002)
+    assert loop_design.unit_delay(r=600e3) == pytest.approx(2 * loop_design.unit_delay())

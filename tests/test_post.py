@@ -6,13 +6,21 @@ from mekloop import post
 TS = 156.25e-9
 
 
-def write_record(folder, codes, done_at, bank=6, vdd=1.8):
-    """A codes.txt as the loop decks write it: four samples a clock, time and value pairs."""
+def write_record(folder, codes, done_at, bank=6, vdd=1.8, flipped=()):
+    """A codes.txt as the loop decks write it: four samples a clock, time and value pairs.
+
+    The SR latches hold in clock k the code that the flip-flops show in clock k + 1;
+    a clock in `flipped` gets a retimed code that its latches never held.
+    """
     clocks = len(codes)
     rows = []
     for k in range(clocks):
         n = codes[k]
+        latched = codes[k + 1] if k + 1 < clocks else codes[k]
+        if k + 1 in flipped:
+            latched = 3 - latched
         bits = [n >= 1, n >= 2, n >= 3, k >= done_at] + [(bank >> b) & 1 for b in range(4)]
+        bits += [latched >= 1, latched >= 2, latched >= 3]
         for phase in range(post.SAMPLES_PER_CLOCK):
             t = (k + phase / post.SAMPLES_PER_CLOCK) * TS
             row = []
@@ -41,6 +49,7 @@ def test_loop_dc_known_record(tmp_path, monkeypatch, capsys):
     write_power(tmp_path)
     assert run(monkeypatch, tmp_path, "loop_dc", vin=0.003) == 0
     out = capsys.readouterr().out
+    assert "retime_errors = 0" in out
     assert "done_clock = 40" in out
     assert "cal_code = 9" in out
     assert "error_pct = 0.5000" in out
@@ -98,3 +107,11 @@ def test_loop_sine_needs_a_whole_record(tmp_path, monkeypatch):
 def test_usage():
     assert post.main(["post"]) == 2
     assert post.main(["post", "loop_other"]) == 2
+
+
+def test_retime_errors_counted(tmp_path, monkeypatch, capsys):
+    codes = [0] * 44 + [2, 1] * 64 + [0] * 4
+    write_record(tmp_path, codes, done_at=40, flipped=(60, 100))
+    write_power(tmp_path)
+    assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 0
+    assert "retime_errors = 2" in capsys.readouterr().out

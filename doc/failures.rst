@@ -1,0 +1,129 @@
+Design failures
+===============
+
+Each failure met while the blocks were designed, with its cause, the fix and the run that showed
+it. Runs are ``signoff sim signoff/mekloop.toml BENCH --corner CORNER`` unless a scratch deck is
+named. All figures are from the schematic.
+
+OTA and integrators
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 32 16
+
+   * - Symptom
+     - Cause
+     - Fix
+     - Run
+   * - OTA outputs stuck at vdd in the first operating point, tail at 4.8 uA instead of 7 uA.
+     - The kit's models are binned by width, and mirrors between unequal widths came out up to
+       40% off.
+     - Every mirror device is one unit cell repeated with m, and ``scale`` is an integer.
+     - ``ota_loop``, tt
+   * - ngspice "could not find a valid modelname".
+     - A scale of 0.5 gave an NMOS of 0.3 um width.
+     - Unit widths of at least 1 um.
+     - ``ota_loop``, tt
+   * - Output common mode 15 mV off VCM at tt and 20 to 29 mV at ss_cold.
+     - The tail was in triode at ss_cold (0.12 V across it), and the fixed loads did not
+       follow the tail current.
+     - Input-pair wells on the tail, current sources at L = 2 um, and a replica input device
+       (xm12) that sets the load bias at the tail's voltage. The error is now 0.2 to 1.8 mV.
+     - ``ota_loop`` operating point, tt and ss_cold
+   * - OTA2 phase margin 17 degrees.
+     - Rz with OTA2's input capacitance, and Rz's own distributed capacitance, put a pole near
+       the crossover.
+     - Cf = 150 fF across Rz. The proportional path now rolls off above 3.9 MHz, which the loop
+       model must carry.
+     - ``ota_loop``, tt
+   * - Start-up took 3.75 us at tt.
+     - About 7 pF of PMOS gates carry vbp up with the supply ramp, and 1 uA alone pulls it back.
+     - A start-up pull-down in ``mekloop_bias`` that turns off once vbp nears its operating
+       point.
+     - ``startup``, tt
+   * - With hold high the OTA had a second DC state, outputs near 1.39 V and the input pair
+       cut off.
+     - Nothing pulled the first-stage outputs up once the pair was off.
+     - Two small vcm-gated devices (W = 4 um, L = 2 um) on the tail. W = 2 um was not enough
+       at ss_cold.
+     - ``ota_offset``, ss_cold and two of 8 samples at tt
+   * - OTA1 gain 58.2 dB at ff_hot and GBW down to 17 MHz after the previous fix.
+     - Driver length and the common-mode sense load.
+     - Driver L = 1 um, 2 Mohm common-mode sense per side, Cc = 0.19 pF per scale.
+     - ``ota_loop``, ff_hot
+   * - ``ota_loop`` read 76 dB and then 106 dB of gain for OTA1 (testbench error).
+     - The gain was taken straight from the voltage-injection run, where the injection drives
+       the load.
+     - Gain is the loop gain divided by the network's feedback factor.
+     - ``ota_loop``, tt
+
+DAC and capacitor bank
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 32 16
+
+   * - Symptom
+     - Cause
+     - Fix
+     - Run
+   * - DAC switch to VREFP measured 880 ohm at ss_cold against 300 ohm.
+     - At 1.2 V the NMOS of the gate has 0.5 V of drive at 1.71 V, and a standard 20 um PMOS
+       has little more.
+     - An LVT PMOS of W = 40 um, L = 0.35 um (196 ohm at ss_cold), and W = 12 um for the NMOS
+       to VREFN (178 ohm).
+     - ``dac``, ss_cold
+   * - The first loop and cal runs stopped with "Mismatch: 7 formal but 1 actual params" and
+       "Syntax error: letter [$]".
+     - signoff writes ``mekloop_capbank`` twice when the timer, a listed cell, contains it, and
+       ngspice fails on the repeated subcircuit-local ``.param`` lines.
+     - The bank's plate sizes are written on each device.
+     - ``loop_dc`` and ``cal``, tt
+
+Calibration
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 32 16
+
+   * - Symptom
+     - Cause
+     - Fix
+     - Run
+   * - An ``op`` or ``ac`` analysis after the transient stopped d_cosim ("This VVP simulation has
+       already run and can not be reused").
+     - Icarus runs once in an ngspice session.
+     - R and C(code) are measured inside the same transient once the code is final.
+     - scratch copy of ``cal``, tt
+   * - The timer comparator rejected code 6 at tt with its node 2 to 5 mV above VCM.
+     - A NAND latch on the comparator's outputs loaded them unequally, depending on its state.
+     - Kit inverters on both outputs and a NOR latch after them. The nominal offset is 0.75 mV.
+     - scratch threshold sweep, tt
+
+Loop
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 32 16
+
+   * - Symptom
+     - Cause
+     - Fix
+     - Run
+   * - The 172-clock ``loop_dc`` run took 15 minutes (5.9 s a clock).
+     - reltol = 1e-4 for every bench, a 2 ns step limit and four kit flip-flops as output
+       loads in the testbench.
+     - Default tolerances, KLU, no step limit, and an inverter input as each output's load.
+       The run then took 9.5 minutes, about 3.3 s a simulated clock on a loaded machine.
+     - ``loop_dc``, tt, vin = 0.013
+   * - ``loop_sine`` (1068 clocks) did not finish within its 45-minute limit.
+     - Each clock edge costs 40 to 50 time points (two thirds of the 145 a clock), limited by
+       convergence rather than by truncation error, so the step-control options changed
+       nothing. Every MOSFET is evaluated at every iteration.
+     - Device bypass (``.options bypass=1``), 23% faster on a 19-clock run with the same
+       iteration count, and a 100-minute limit for the run.
+     - ``loop_sine``, tt; scratch 19-clock copies of ``loop_dc``
