@@ -123,18 +123,24 @@ Second review
      - Covered by
    * - S1
      - DC tracking is judged without mismatch, so OTA1's random offset is never counted.
-     - See the closing table below.
-     - ``ota_offset``
+     - Still open and listed. OTA1's input offset measures 9.65 mV at 3 sigma (8 samples)
+       against 1.2 mV, because the kit's pfet_01v8_lvt matches to 10.9 mV um. An NMOS pair or
+       chopping is needed.
+     - ``ota_offset`` (row ``ota1_offset``)
    * - S2
      - The DAC units' distributed capacitance adds loop delay that a lumped resistor hides.
-     - Every unit resistor is simulated as ten segments, each with the kit's poly-to-substrate
-       capacitance at its ends, in every loop bench.
+     - Already handled. Every unit resistor is simulated as ten segments, each with the kit's
+       poly-to-substrate capacitance at its ends, in every loop bench. The ideal loop with the
+       units' 0.126 Ts added still gives 82.0 dB. The loop as built has more delay than that
+       from integrator 2 (see ``doc/failures.rst``).
      - ``loop_dc``, ``loop_sine``
    * - S3
      - A replica RC of 676 ns at the target makes the search truncate, not round.
-     - See the closing table below.
-     - ``cal``
+     - Fixed. The timer's capacitor puts its threshold about half a code step above the target,
+       and a part either side of the change to code 0 reads +1.8% and -2.9%.
+     - ``cal`` (row ``rc_residual_code0``)
    * - S4
      - A tone at bin 3 or above leaves the third harmonic out of the measured band.
-     - The loop_sine tone is at bin 2 (12.5 kHz), so its third harmonic is at 37.5 kHz, in band.
+     - Fixed. The loop_sine tone is at bin 2 (12.5 kHz), so its third harmonic is at 37.5 kHz,
+       in band.
      - ``loop_sine``

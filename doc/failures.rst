@@ -127,3 +127,18 @@ Loop
      - Device bypass (``.options bypass=1``), 23% faster on a 19-clock run with the same
        iteration count, and a 100-minute limit for the run.
      - ``loop_sine``, tt; scratch 19-clock copies of ``loop_dc``
+   * - ``loop_sine`` at tt gave 52.4 dB in-band SQNDR against 68 dB. The record spends 76% of
+       its clocks at the outer codes (392, 112, 134 and 386 of 1024 at codes 0 to 3), where a
+       sound loop at -3 dBFS uses mostly the inner two.
+     - Excess loop delay. The ideal loop in ``model/loop_design.py`` gives the same code
+       histogram and 47 to 58 dB for a delay of 0.85 to 0.9 Ts, against 0.63 Ts planned (Ts/2
+       of retiming and 0.126 Ts in the DAC units). Integrator 2 adds most of the rest: OTA2's
+       loop crosses over at 4.35 MHz, set by the network's feedback factor of about 0.22, and
+       Cf = 150 fF across Rz rolls the proportional path off above 3.9 MHz. At 1 MHz the
+       measured integrator 2 gives -0.854 + j1.087 against -0.90 + j0.66. The ideal loop falls
+       off a cliff between 0.75 and 0.85 Ts with c1 = 0.65, c2 = 0.90 and k = 0.5.
+     - Open (attempt 1 of 3). Integrator 2 needs a faster loop (OTA2 with less Miller
+       capacitance and its phase margin restored without Cf), or the coefficients must be
+       chosen for the delay as built. The model keeps 75 to 77 dB at 0.8 to 0.9 Ts with
+       c1 = 0.5.
+     - ``loop_sine``, tt, quantizer and integrators as of the first cut
