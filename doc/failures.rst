@@ -137,8 +137,13 @@ Loop
        Cf = 150 fF across Rz rolls the proportional path off above 3.9 MHz. At 1 MHz the
        measured integrator 2 gives -0.854 + j1.087 against -0.90 + j0.66. The ideal loop falls
        off a cliff between 0.75 and 0.85 Ts with c1 = 0.65, c2 = 0.90 and k = 0.5.
-     - Open (attempt 1 of 3). Integrator 2 needs a faster loop (OTA2 with less Miller
+     - Open after two attempts. Integrator 2 needs a faster loop (OTA2 with less Miller
        capacitance and its phase margin restored without Cf), or the coefficients must be
-       chosen for the delay as built. The model keeps 75 to 77 dB at 0.8 to 0.9 Ts with
-       c1 = 0.5.
-     - ``loop_sine``, tt, quantizer and integrators as of the first cut
+       chosen for the delay as built. The ideal loop keeps 75 to 79 dB from 0.63 to 0.85 Ts
+       with c1 = 0.5. Attempt 2, in a scratch copy and not committed, set c1 = 0.5 by raising
+       C2's cnom from 0.80128 pF to 1.04167 pF: 61.7 dB, a histogram of 225, 283, 295 and 221
+       that matches the ideal loop, and the in-band floor down to -70 dBFS. The third
+       harmonic (bin 6, 37.5 kHz) then stands at -66.4 dBFS, -63 dBc, so distortion is the
+       next limit. Its source (OTA2 swing, the poly resistors' voltage coefficient or the
+       quantizer's sampling switches) is not found yet.
+     - ``loop_sine``, tt: attempt 1 as committed, attempt 2 with C2 changed

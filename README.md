@@ -63,7 +63,14 @@ The project adds rows of its own from the design review:
 
 The sine record fails because the loop's effective excess delay is about 0.85 Ts, where the
 ideal loop with c1 = 0.65 and c2 = 0.90 has lost its margin. Integrator 2 adds most of the
-extra delay. The details and the next steps are in `doc/failures.rst`.
+extra delay. The spectrum below shows it: the noise in band is flat instead of shaped, and a
+peak near 0.55 MHz marks noise-transfer poles close to the unit circle. The details and the
+next steps are in `doc/failures.rst`.
+
+![loop_sine spectrum at tt](doc/plots/loop_sine_tt.png)
+
+The plot is made by `tools/plot_spectrum.py` from the bitstream that the loop_sine post step
+writes (`signoff sim signoff/mekloop.toml loop_sine --corner tt`, schematic).
 
 ## How it works
 
