@@ -146,4 +146,5 @@ Loop
        harmonic (bin 6, 37.5 kHz) then stands at -66.4 dBFS, -63 dBc, so distortion is the
        next limit. Its source (OTA2 swing, the poly resistors' voltage coefficient or the
        quantizer's sampling switches) is not found yet.
-     - ``loop_sine``, tt: attempt 1 as committed, attempt 2 with C2 changed
+     - ``loop_sine``, tt: attempt 1 as committed (52.4 dB, and 54.9 dB in the CI run with
+       the quantizer's final sizes), attempt 2 with C2 changed

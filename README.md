@@ -27,14 +27,13 @@ Every row of the specification, with the figure of the last whole run. Source sa
 figure comes from the schematic, the model or an extracted layout. Rows marked pending are
 listed, with their reasons, in `signoff/pending`.
 
-The figures below come from `signoff run signoff/mekloop.toml` on 2026-12-20 and, for
-sine_tt, from `signoff sim signoff/mekloop.toml loop_sine --corner tt` of the same day. All
-are from the schematic with estimated wire loads. No block is drawn yet, so nothing comes from
+The figures below come from `signoff run signoff/mekloop.toml`, run by `.ci/run` in a clean
+clone on 2026-12-20. All are from the schematic with estimated wire loads. No block is drawn yet, so nothing comes from
 an extracted layout, and the model rows wait for the model.
 
 | Row | Limit | Value | Where | Source | State |
 | --- | --- | --- | --- | --- | --- |
-| sine_tt, in-band SQNDR, -3 dBFS at 12.5 kHz | >= 68 dB | 52.4 dB | tt | schematic | missed, pending |
+| sine_tt, in-band SQNDR, -3 dBFS at 12.5 kHz | >= 68 dB | 54.9 dB | tt | schematic | missed, pending |
 | dc_tracking | <= 0.5 %FS | 0.407 %FS | tt and ff_hot, vin = 0.40 V | schematic | met |
 | power | <= 300 uW | 110.7 uW | tt, vin = 0.013 V | schematic | met (stretch 150 uW met) |
 | rc_residual | <= 5 % | 1.76 % | tt, integrator 2 | schematic | met |
@@ -70,7 +69,8 @@ next steps are in `doc/failures.rst`.
 ![loop_sine spectrum at tt](doc/plots/loop_sine_tt.png)
 
 The plot is made by `tools/plot_spectrum.py` from the bitstream that the loop_sine post step
-writes (`signoff sim signoff/mekloop.toml loop_sine --corner tt`, schematic).
+writes (`signoff sim signoff/mekloop.toml loop_sine --corner tt`, schematic). It comes from
+an earlier run at 52.4 dB, with the quantizer before its input pairs and latch were enlarged.
 
 ## How it works
 
@@ -176,9 +176,9 @@ The minutes are from the run of 2026-12-20 with all eight cores busy. The loop c
 simulated clock there (2.7 s on a quiet machine). Each clock edge costs 40 to 50 time points, so
 the loop benches run with KLU and device bypass and without a step limit. Because ngspice was
 seen to flip a kit flip-flop within one long step, every loop record is checked clock by clock
-against the comparators' latched decisions (rows loop_retime and sine_retime). The whole CI took
-about 255 core-minutes, over the 200 planned, and about 65 minutes on eight cores, with loop_sine
-as the longest run.
+against the comparators' latched decisions (rows loop_retime and sine_retime). `.ci/run` on a
+clean clone took 71 minutes on eight cores and 214 core-minutes, over the 200 planned, with
+loop_sine as the longest run.
 
 The measurements written here (the triangle-weighted mean code, the in-band SQNDR, the power sum
 and the retiming check in `mekloop/`) have their own tests in `tests/`, with known answers,
