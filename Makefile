@@ -10,8 +10,13 @@ include rtl/rtl.mk
 all: rtl
 
 # the loop at typical with a DC input: mean code, calibration code and power
+# signoff sim exits non-zero while loop_dc's model rows have no value, so its
+# status is left to mekloop.demo, which fails on any figure the run did not print.
+DEMO_VIN := 0.013
+DEMO_OUT := build/demo
 demo: rtl
-	$(SIGNOFF) sim signoff/mekloop.toml loop_dc --corner tt --at vin=0.013
+	-$(SIGNOFF) sim signoff/mekloop.toml loop_dc --corner tt --at vin=$(DEMO_VIN) -j 1 --out $(DEMO_OUT)
+	$(PYTHON) -m mekloop.demo $(DEMO_OUT)/spec/loop_dc/tt_vin_$(DEMO_VIN) $(DEMO_VIN)
 
 test: pytest signoff
 
