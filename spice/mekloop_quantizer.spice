@@ -11,17 +11,19 @@
 .subckt mekloop_quantizer_comparator inp inn refp refn clk clkn clkp q vdd vss
 
 * sampling switches
-* W = 1 um settles the held gates from the previous clock's input and kick
-* well inside the 78 ns track phase at ss_cold, where a transmission gate is
-* weakest near mid-rail.
-xsinp gip clkn inp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsipp gip clkp inp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsinn gin clkn inn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsipn gin clkp inn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrnp grp clkn refp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrpp grp clkp refp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrnn grn clkn refn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsrpn grn clkp refn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LVT transmission gates, because the middle taps sit near mid-rail where
+* standard devices at ss_cold are both nearly off. With W = 1 um standard
+* gates the held references at ss_cold were still 2.4 mV from their taps at
+* the end of the track phase. All four gates are alike, so the held nodes
+* keep equal capacitance for the kickback to cancel.
+xsinp gip clkn inp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsipp gip clkp inp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinn gin clkn inn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsipn gin clkp inn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrnp grp clkn refp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrpp grp clkp refp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrnn grn clkn refn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsrpn grn clkp refn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * hold capacitors
 * 50 fF tracks through the switch in a few ns. The common-mode kick on a held
@@ -84,6 +86,18 @@ cwpa pa vss 2f
 cwpb pb vss 2f
 cwxa xa vss 2f
 cwxb xb vss 2f
+
+* junction capacitance of the kit cells' outputs, estimated until drawn
+* The kit's cell netlists carry no junction areas. Each value is the
+* zero-bias drain junction capacitance on the cell's output, from the drain
+* areas and perimeters of the kit's layout and the tt model cards: 0.73 fF
+* for inv_1, 0.74 fF for nand2_1.
+cjxab xab vss 0.73f
+cjxbb xbb vss 0.73f
+cjsn sn vss 0.73f
+cjrn rn vss 0.73f
+cjq q vss 0.74f
+cjqn qn vss 0.74f
 .ends mekloop_quantizer_comparator
 
 
@@ -208,4 +222,25 @@ cwt3 t3 vss 3f
 cwt4 t4 vss 3f
 cwt5 t5 vss 3f
 cwt6 t6 vss 3f
+
+* junction capacitance of the kit cells' outputs, estimated until drawn
+* As in the comparator: 0.58 fF for clkinv_1, 1.11 fF for clkinv_2,
+* 0.73 fF for dfxtp_1 and inv_1, 0.74 fF for nand2_1, nand2b_1 and nor2_1,
+* 1.04 fF for nor3_1.
+cjclkn clkn vss 0.58f
+cjclkp clkp vss 0.58f
+cjclkd clkd vss 0.58f
+cjclkc clkc vss 1.11f
+cjd0 d0 vss 0.73f
+cjd1 d1 vss 0.73f
+cjd2 d2 vss 0.73f
+cjo0 o0 vss 1.04f
+cjo0n o0n vss 0.73f
+cjn12 n12 vss 0.74f
+cjo1n o1n vss 0.74f
+cjo1 o1 vss 0.73f
+cjo2n o2n vss 0.74f
+cjo2 o2 vss 0.73f
+cjo3n o3n vss 0.73f
+cjo3 o3 vss 0.73f
 .ends mekloop_quantizer
