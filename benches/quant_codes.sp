@@ -102,10 +102,23 @@ while s lt 8
   end
 
   * held reference gates, lower, middle and upper comparator
+  meas tran gpl find v(xq.xcl.grp) at=$&tread
+  meas tran gnl find v(xq.xcl.grn) at=$&tread
+  meas tran gpm find v(xq.xcm.grp) at=$&tread
+  meas tran gnm find v(xq.xcm.grn) at=$&tread
+  meas tran gph find v(xq.xch.grp) at=$&tread
+  meas tran gnh find v(xq.xch.grn) at=$&tread
+  let held = vector(6)
+  let held[0] = gpl
+  let held[1] = gnl
+  let held[2] = gpm
+  let held[3] = gnm
+  let held[4] = gph
+  let held[5] = gnh
   let i = 0
-  foreach comparator xcl xcm xch
-    meas tran gp find v(xq.{$comparator}.grp) at=$&tread
-    meas tran gn find v(xq.{$comparator}.grn) at=$&tread
+  while i lt 3
+    let gp = held[2 * i]
+    let gn = held[2 * i + 1]
     let ideal_mv = 1000 * (tap[k + 2 * i] - tap[7 - k - 2 * i])
     let threshold_mv = abs(1000 * (gp - gn) - ideal_mv)
     let common_mv = abs(1000 * ((gp + gn) / 2 - 0.9))
@@ -116,7 +129,7 @@ while s lt 8
       let worst_common_mv = common_mv
     end
     if (threshold_mv gt 1) or (common_mv gt 10)
-      echo "state $&expected, $comparator: held threshold off by $&threshold_mv mV, common mode by $&common_mv mV"
+      echo "state $&expected, comparator $&i: held threshold off by $&threshold_mv mV, common mode by $&common_mv mV"
       let ref_errors = ref_errors + 1
     end
     let i = i + 1

@@ -47,9 +47,10 @@ xtb tb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 * LVT NMOS, because at a threshold each pair balances anywhere from 0.55 to
 * 1.25 V. An NMOS pair keeps about 0.5 V of gate drive at 0.55 V, while a PMOS
 * pair at 1.25 V would have only 0.46 V below a 1.71 V supply, with a PMOS tail
-* still to fit. 8 um2 per device gives a threshold offset sigma of 3.8 to
-* 5.8 mV over 30 samples. The 2.4 um2 minimum gave about 8.7 mV, because each
-* threshold sees both pairs and the latch.
+* still to fit. 8 um2 per device, drawn as two 2 um fingers, gives a
+* threshold offset sigma of 4.2 to 4.9 mV over 30 samples on the extracted
+* layout. The 2.4 um2 minimum gave about 8.7 mV, because each threshold sees
+* both pairs and the latch.
 x1a pa gip sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 x1b pb grp sa vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 x2a pa grn sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -57,8 +58,9 @@ x2b pb gin sb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 
 * regenerative latch
 * Sized from tools/tables/delay_tau.csv. W = 2 um at L = 0.5 um cuts the
-* latch's own offset, and its 1 uV decision at ss_cold (11.9 ns, time
-* constant 0.48 ns) stays well inside the 78 ns half period.
+* latch's own offset, and its decision 1 uV from the trip point at ss_cold
+* (34 ns on the extracted layout, 14 ns on the schematic) stays inside the
+* 78 ns half period.
 x3a xa xb pa vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 x3b xb xa pb vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 x4a xa xb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -81,23 +83,6 @@ xbxb2 xbb vss vss vdd vdd rn sky130_fd_sc_hd__inv_1
 xsq sn qn vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
 xsqn rn q vss vss vdd vdd qn sky130_fd_sc_hd__nand2_1
 
-* wire loads, estimated until drawn
-cwpa pa vss 2f
-cwpb pb vss 2f
-cwxa xa vss 2f
-cwxb xb vss 2f
-
-* junction capacitance of the kit cells' outputs, estimated until drawn
-* The kit's cell netlists carry no junction areas. Each value is the
-* zero-bias drain junction capacitance on the cell's output, from the drain
-* areas and perimeters of the kit's layout and the tt model cards: 0.73 fF
-* for inv_1, 0.74 fF for nand2_1.
-cjxab xab vss 0.73f
-cjxbb xbb vss 0.73f
-cjsn sn vss 0.73f
-cjrn rn vss 0.73f
-cjq q vss 0.74f
-cjqn qn vss 0.74f
 .ends mekloop_quantizer_comparator
 
 
@@ -113,18 +98,28 @@ xck3 clkp vss vss vdd vdd clkd sky130_fd_sc_hd__clkinv_1
 xck4 clkd vss vss vdd vdd clkc sky130_fd_sc_hd__clkinv_2
 
 * ladder
-* Seven res_high_po units of 50 kohm between VQN and VQP draw 2 uA. The taps
-* carry no decoupling, because any capacitance on a tap, to ground or across a
-* unit, lengthens the ladder's slowest mode, and a reference must settle
-* within half a clock of a code change. The hold capacitors keep the kickback
-* off the taps.
-xr1 t1 vqn vss sky130_fd_pr__res_high_po w=1 l=153
-xr2 t2 t1 vss sky130_fd_pr__res_high_po w=1 l=153
-xr3 t3 t2 vss sky130_fd_pr__res_high_po w=1 l=153
-xr4 t4 t3 vss sky130_fd_pr__res_high_po w=1 l=153
-xr5 t5 t4 vss sky130_fd_pr__res_high_po w=1 l=153
-xr6 t6 t5 vss sky130_fd_pr__res_high_po w=1 l=153
-xr7 vqp t6 vss sky130_fd_pr__res_high_po w=1 l=153
+* Seven res_high_po units of 25 kohm between VQN and VQP draw 4 uA. Each
+* unit is two 0.69 um segments in series, folded in the layout so that every
+* tap sits on one side of the ladder. The taps carry no decoupling, because
+* any capacitance on a tap, to ground or across a unit, lengthens the
+* ladder's slowest mode, and a reference must settle within half a clock of
+* a code change. The drawn references carry 50 to 90 fF of wiring each, and
+* with 50 kohm units the held references at ss_cold were still 2.7 mV from
+* their taps at the end of the track phase.
+xr1a vqn r1 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr1b r1 t1 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr2a t1 r2 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr2b r2 t2 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr3a t2 r3 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr3b r3 t3 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr4a t3 r4 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr4b r4 t4 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr5a t4 r5 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr5b r5 t5 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr6a t5 r6 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr6b r6 t6 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr7a t6 r7 vss sky130_fd_pr__res_high_po w=0.69 l=25.48
+xr7b r7 vqp vss sky130_fd_pr__res_high_po w=0.69 l=25.48
 
 * comparators
 xcl vinp vinn rpl rnl clkc clkn clkp ql vdd vss mekloop_quantizer_comparator
@@ -205,42 +200,4 @@ xmnph3 rph o3 vqp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=
 xmpph3 rph o3n vqp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnnh3 rnh o3 vqn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpnh3 rnh o3n vqn vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads, estimated until drawn
-cwclkn clkn vss 10f
-cwclkp clkp vss 10f
-cwclkc clkc vss 15f
-cwrpl rpl vss 5f
-cwrnl rnl vss 5f
-cwrpm rpm vss 5f
-cwrnm rnm vss 5f
-cwrph rph vss 5f
-cwrnh rnh vss 5f
-cwt1 t1 vss 3f
-cwt2 t2 vss 3f
-cwt3 t3 vss 3f
-cwt4 t4 vss 3f
-cwt5 t5 vss 3f
-cwt6 t6 vss 3f
-
-* junction capacitance of the kit cells' outputs, estimated until drawn
-* As in the comparator: 0.58 fF for clkinv_1, 1.11 fF for clkinv_2,
-* 0.73 fF for dfxtp_1 and inv_1, 0.74 fF for nand2_1, nand2b_1 and nor2_1,
-* 1.04 fF for nor3_1.
-cjclkn clkn vss 0.58f
-cjclkp clkp vss 0.58f
-cjclkd clkd vss 0.58f
-cjclkc clkc vss 1.11f
-cjd0 d0 vss 0.73f
-cjd1 d1 vss 0.73f
-cjd2 d2 vss 0.73f
-cjo0 o0 vss 1.04f
-cjo0n o0n vss 0.73f
-cjn12 n12 vss 0.74f
-cjo1n o1n vss 0.74f
-cjo1 o1 vss 0.73f
-cjo2n o2n vss 0.74f
-cjo2 o2 vss 0.73f
-cjo3n o3n vss 0.73f
-cjo3 o3 vss 0.73f
 .ends mekloop_quantizer
