@@ -61,13 +61,14 @@ let ts = 156.25n
 let tstop0 = 10n + ts / 2 - 0.2n
 
 * search window
-* Five halvings of +-32 mV (four times the limit on the offset's sigma) leave
-* a 2 mV bracket, whose rounding adds 0.6 mV rms. A bracket that still
-* touches the window's edge means that the trip point lies outside it. That
-* comparator's offset is then not printed, and its threshold error is given
-* as 32 mV, the least it can be.
+* Four halvings of +-32 mV (four times the limit on the offset's sigma) leave
+* a 4 mV bracket, whose rounding adds 1.2 mV rms, about 3% to a sigma of
+* 5 mV. A fifth halving cost 0.3 minutes a sample on the extracted netlist.
+* A bracket that still touches the window's edge means that the trip point
+* lies outside it. That comparator's offset is then not printed, and its
+* threshold error is given as 32 mV, the least it can be.
 let span = 32m
-let steps = 5
+let steps = 4
 
 * test codes and ideal thresholds
 * Comparator c is tested at code index c (000, 001, 011), where its ideal
