@@ -5,16 +5,28 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 
-.PHONY: all demo test pytest signoff design tables crossings
+.PHONY: all layout plots demo test pytest signoff design tables crossings
 
-all: rtl
+all: rtl layout
+
+# the quantizer core, drawn by its script (a build product, never committed)
+QUANTIZER_GDS := build/layout/mekloop_quantizer.gds
+layout: $(QUANTIZER_GDS)
+
+$(QUANTIZER_GDS): layout/mekloop_quantizer.py
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/mekloop_quantizer.py $@
+
+# the committed picture of the layout
+plots: $(QUANTIZER_GDS)
+	klayout -zz -r layout/plot_quantizer.py -rd gds=$(QUANTIZER_GDS) -rd png=doc/plots/quantizer_layout.png
 
 # the loop at typical with a DC input: mean code, calibration code and power
 # signoff sim exits non-zero while loop_dc's model rows have no value, so its
 # status is left to mekloop.demo, which fails on any figure the run did not print.
 DEMO_VIN := 0.013
 DEMO_OUT := build/demo
-demo: rtl
+demo: rtl layout
 	-$(SIGNOFF) sim signoff/mekloop.toml loop_dc --corner tt --at vin=$(DEMO_VIN) -j 1 --out $(DEMO_OUT)
 	$(PYTHON) -m mekloop.demo $(DEMO_OUT)/spec/loop_dc/tt_vin_$(DEMO_VIN) $(DEMO_VIN)
 
@@ -23,7 +35,7 @@ test: pytest signoff
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # loop coefficients and the ideal loop's SQNR from the component values
@@ -39,7 +51,7 @@ tables:
 # both runs go on after a miss, and the target fails if either missed
 CROSSINGS := ss_hot_lowv,ff_cold_highv,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc
 CROSSING_BLOCKS := ota_loop startup dac cal quant_codes quant_decision
-crossings: rtl
+crossings: rtl layout
 	mkdir -p build/crossings
 	status=0; \
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) --samples 0 \

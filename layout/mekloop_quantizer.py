@@ -1,4 +1,4 @@
-"""Draws the mekloop quantizer core: $PYTHON_EXE layout/mekloop_quantizer.py OUT.gds"""
+"""Draws the mekloop quantizer core: python3 layout/mekloop_quantizer.py OUT.gds"""
 import os
 import sys
 

@@ -1,8 +1,10 @@
 # Picture of the drawn quantizer:
 # klayout -zz -r layout/plot_quantizer.py -rd gds=build/layout/mekloop_quantizer.gds -rd png=doc/plots/quantizer_layout.png
+import os
+
 import pya
 
-LAYER_PROPERTIES = "/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
