@@ -4,8 +4,9 @@
 // successive-approximation search sets the 4-bit bank code from b3 down, one
 // 8-clock trial a bit: discharge the replica timer for one clock, charge it for
 // six, then clock its comparator once and keep the trial bit if the timer node
-// ended above VCM. The integrators stay in reset (hold) until one clock after
-// the last decision, when cal_done rises and the timer is left off.
+// ended above 3/4 of VREFP. The integrators stay in reset (hold) until one
+// clock after the last decision, when cal_done rises and the timer is left
+// off.
 module mekloop_cal (
     input  logic       clk,
     input  logic       rst_n,

@@ -16,7 +16,7 @@ xdac d0 d1 d2 vrefp vrefn sump sumn vdd vss mekloop_dac
 
 * calibration
 xcal clk rst_n tout b0 b1 b2 b3 tdis tchg tclk hold cal_done vdd vss mekloop_cal
-xtimer tdis tchg tclk b0 b1 b2 b3 vrefp vcm tout vdd vss mekloop_timer
+xtimer tdis tchg tclk hold b0 b1 b2 b3 vrefp tout vdd vss mekloop_timer
 
 * wire loads, estimated until drawn
 * The bank code and hold lines cross the whole block, about 50 fF each.
@@ -25,6 +25,7 @@ cwb1 b1 vss 50f
 cwb2 b2 vss 50f
 cwb3 b3 vss 50f
 cwhold hold vss 50f
+cwtout tout vss 10f
 cwy2p y2p vss 20f
 cwy2n y2n vss 20f
 .ends mekloop
