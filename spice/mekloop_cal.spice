@@ -27,4 +27,17 @@ xbufchg ltchg vss vss vdd vdd tchg sky130_fd_sc_hd__buf_2
 xbufclk ltclk vss vss vdd vdd tclk sky130_fd_sc_hd__buf_2
 xbufhold lhold vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
 xbufdone lcal_done vss vss vdd vdd cal_done sky130_fd_sc_hd__buf_2
+
+* kit cell outputs
+* The cell netlists carry no junction areas. Estimated drain junctions of a
+* buf_2 output (1.3 um of NMOS, 2 um of PMOS), about 1.5 fF each.
+cjb0 b0 vss 1.5f
+cjb1 b1 vss 1.5f
+cjb2 b2 vss 1.5f
+cjb3 b3 vss 1.5f
+cjtdis tdis vss 1.5f
+cjtchg tchg vss 1.5f
+cjtclk tclk vss 1.5f
+cjhold hold vss 1.5f
+cjdone cal_done vss 1.5f
 .ends mekloop_cal
