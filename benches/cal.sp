@@ -1,104 +1,181 @@
-mekloop start-up calibration, logic in Icarus and replica timer on transistors
+mekloop start-up calibration, then R and C of both integrators measured inside the modulator
 
+.include spice/mekloop_int1.spice
+.include spice/mekloop_int2.spice
 .include spice/mekloop_cal.spice
+.include spice/mekloop.spice
 
-* cap_scale moves every MIM capacitor of the bench together, as a process
-* shift would, to walk the code across a boundary.
-.param cap_scale = 1
-* signoff looks for {cap_scale} as written, so the deck takes one copy of it.
-.param mim_scale = {cap_scale}
-.param ts = 156.25n
-.param trelease = {3.55 * ts}
-.param tstop = {44 * ts}
+* simulator
+.options klu bypass=1
+
+* row parameters
+* rc_scale shortens the clock period by its ratio, which moves the code exactly
+* as every R and C of the timer and the integrators scaled up by it would. The
+* kit's MIM density cannot be scaled from a deck: its parameters come from an
+* included file, where the first definition holds and alterparam cannot reach
+* them. ref_skew moves VCM by +1% and VREFP by -5% per unit, the two extremes
+* of VCM/VREFP. signoff looks for {rc_scale} and {ref_skew} as written, so the
+* deck takes one copy of each.
+.param rc_scale = 1
+.param ref_skew = 0
+.param clock_ratio = {rc_scale}
+.param skew = {ref_skew}
+.param ts = {156.25n / clock_ratio}
+.param vcm_bench = {0.9 + 0.009 * skew}
+.param vrefp_bench = {1.2 - 0.06 * skew}
+.param vrefn_bench = 0.6
 
 * supplies and references
+* The bench's drivers run from their own supply.
 vdd vdd 0 {vdd}
-vrefp vrefp_s 0 1.2
+vdriver vdrv 0 {vdd}
+vrefp vrefp_s 0 {vrefp_bench}
+vrefn vrefn_s 0 {vrefn_bench}
+vcm vcm_s 0 {vcm_bench}
+vqp vqp_s 0 1.25
+vqn vqn_s 0 0.55
 rrefp vrefp_s vrefp 50
-vcm vcm_s 0 0.9
+rrefn vrefn_s vrefn 50
 rcm vcm_s vcm 50
+rqp vqp_s vqp 50
+rqn vqn_s vqn 50
+ibias vdd ibias 5u
 
-* clock and reset
+* input, 50 ohm a side
+* 0.2 V differential through calibration. From cal_done on the DAC holds one
+* code, and the input takes that code's DAC level (n of d0 to d2 set), at
+* which integrator 1's input and DAC currents cancel. Until clock 40 it sits
+* 0.15 V (differential, vramp) above that level and comes down to it over
+* half a clock, so integrator 1 ramps first and then holds, and integrator 2
+* integrates a constant. The soft edge keeps the OTAs' ringing small.
+vramp ramp 0 pwl(0 0.075 {40 * ts} 0.075 {40.5 * ts} 0)
+bvinp inp_s 0 v = {vcm_bench + 0.1} + v(cal_done) / {vdd} * ({vcm_bench - vrefp_bench - 0.1}
++ + (v(d0) + v(d1) + v(d2)) / {vdd} * {(vrefp_bench - vrefn_bench) / 3} + v(ramp))
+bvinn inn_s 0 v = {vcm_bench - 0.1} + v(cal_done) / {vdd} * ({vcm_bench - vrefn_bench + 0.1}
++ - (v(d0) + v(d1) + v(d2)) / {vdd} * {(vrefp_bench - vrefn_bench) / 3} - v(ramp))
+rinp inp_s inp 50
+rinn inn_s inn 50
+
+* clock, stopped high at cal_done
+* A kit OR gate holds the clock high from cal_done on. cal_done rises just
+* after a rising edge, so no falling edge follows, and the quantizer and the
+* DAC keep the code they had through the last clock of calibration.
 vclk clk_s 0 pulse(0 {vdd} {ts / 2} 1n 1n {ts / 2 - 1n} {ts})
-xclkbuf clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+xgate clk_s cal_done 0 0 vdrv vdrv clk_g sky130_fd_sc_hd__or2_1
+xclkbuf clk_g 0 0 vdrv vdrv clk sky130_fd_sc_hd__buf_2
+
+* reset
 * Released just after a clock edge, the latest case for cal_done.
-vrst rst_s 0 pwl(0 0 {trelease} 0 {trelease + 1n} {vdd})
-xrstbuf rst_s 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+vrst rst_s 0 pwl(0 0 {3.55 * ts} 0 {3.55 * ts + 1n} {vdd})
+xrstbuf rst_s 0 0 vdrv vdrv rst_n sky130_fd_sc_hd__buf_2
 
-* calibration
-xcal clk rst_n tout b0 b1 b2 b3 tdis tchg tclk hold cal_done vdd 0 mekloop_cal
-vtimer vdd vdd_timer 0
-xtimer tdis tchg tclk b0 b1 b2 b3 vrefp vcm tout vdd_timer 0 mekloop_timer ctimer={4.26p * mim_scale}
+* modulator
+xdut inp inn clk rst_n vrefp vrefn vcm vqp vqn ibias d0 d1 d2 cal_done vdd 0 mekloop
 
-* bank loads
-* The four integrator banks hang on the code lines. hold drives the four
-* integrator reset switches and cal_done leaves at a top port.
-xload1p vcm vcm b0 b1 b2 b3 vdd 0 mekloop_capbank cnom=1.5625p
-xload1n vcm vcm b0 b1 b2 b3 vdd 0 mekloop_capbank cnom=1.5625p
-xload2p vcm vcm b0 b1 b2 b3 vdd 0 mekloop_capbank cnom=0.80128p
-xload2n vcm vcm b0 b1 b2 b3 vdd 0 mekloop_capbank cnom=0.80128p
-chold hold 0 20f
+* loads: a decimator's input gate and 10 fF of routing on each output
+xld0 d0 0 0 vdrv vdrv q0 sky130_fd_sc_hd__inv_1
+xld1 d1 0 0 vdrv vdrv q1 sky130_fd_sc_hd__inv_1
+xld2 d2 0 0 vdrv vdrv q2 sky130_fd_sc_hd__inv_1
+cd0 d0 0 10f
+cd1 d1 0 10f
+cd2 d2 0 10f
 cdone cal_done 0 10f
 
-* passives under test
-* Separate instances of each integrator's R and C on the code lines, measured
-* at the virtual-ground level once the code is final: R from a 0.1 V drop, C
-* from the current of a 0.1 V ramp over the last 300 ns.
-vr1 r1a 0 dc 1.0
-xr1a r1a r1b 0 mekloop_runit
-xr1b r1a r1b 0 mekloop_runit
-xr1c r1a r1b 0 mekloop_runit
-vr1b r1b 0 dc 0.9
-vr2 r2a 0 dc 1.0
-xr2 r2a r2b 0 mekloop_runit
-vr2b r2b 0 dc 0.9
-vramp ramp 0 pwl(0 0.9 {tstop - 300n} 0.9 {tstop} 1.0)
-xc1 ramp c1b b0 b1 b2 b3 vdd 0 mekloop_capbank cnom={1.5625p * mim_scale}
-vc1b c1b 0 dc 0.9
-xc2 ramp c2b b0 b1 b2 b3 vdd 0 mekloop_capbank cnom={0.80128p * mim_scale}
-vc2b c2b 0 dc 0.9
-
-.save v(vdd) v(rst_n) v(cal_done) v(b0) v(b1) v(b2) v(b3) i(vr1b) i(vr2b) i(vc1b) i(vc2b) i(vtimer) i(vrefp)
+.save v(rst_n) v(cal_done) v(inp) v(inn) i(bvinp) i(bvinn)
++ v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
++ v(xdut.sump) v(xdut.sumn) v(xdut.y1p) v(xdut.y1n)
++ v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.y2p) v(xdut.y2n)
 
 .control
-tran 1n 6.875u
+set xtrtol=3
+
+* 300 time points a clock for the window means, at most 5 ns a step
+let ts = @vclk[pulse][6]
+let tstep = ts / 300
+let tstop = 43.5 * ts
+tran $&tstep $&tstop 0 5n
 
 * calibration time and code
 meas tran t_release when v(rst_n)=0.9 rise=1
 meas tran t_done when v(cal_done)=0.9 rise=1
-let done_clocks = (t_done - t_release) / 156.25n
+let done_clocks = (t_done - t_release) / ts
 let last = length(time) - 1
-let vhalf = 0.5 * v(vdd)[0]
-let cal_code = (v(b0)[last] gt vhalf) + 2 * (v(b1)[last] gt vhalf) + 4 * (v(b2)[last] gt vhalf) + 8 * (v(b3)[last] gt vhalf)
+let vhalf = 0.5 * v(rst_n)[last]
+let cal_code = (v(xdut.b0)[last] gt vhalf) + 2 * (v(xdut.b1)[last] gt vhalf) + 4 * (v(xdut.b2)[last] gt vhalf) + 8 * (v(xdut.b3)[last] gt vhalf)
 echo "done_clocks = $&done_clocks"
 echo "cal_code = $&cal_code"
+if t_done < 38.75 * ts
+  set measure
+end
+set clock = "$&ts"
 
-* timer after cal_done
-meas tran timer_idle avg i(vtimer) from=6.2u to=6.8u
-meas tran vrefp_idle avg i(vrefp) from=6.2u to=6.8u
-let timer_idle_ua = (abs(timer_idle) + abs(vrefp_idle)) / 1u
-echo "timer_idle_ua = $&timer_idle_ua"
+* uniform time grid
+linearize v(inp) v(inn) i(bvinp) i(bvinn) v(xdut.sump) v(xdut.sumn) v(xdut.y1p) v(xdut.y1n) v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.y2p) v(xdut.y2n)
+let ts = $clock
+let n = 300
+
+* input resistors, from the input current while the integrators are held
+foreach side p n
+  let x = v(in$side) - v(xdut.sum$side)
+  let current = i(bvin$side)
+  let r1_$side = mean(x[30 * n, 38 * n - 1]) / (-mean(current[30 * n, 38 * n - 1]))
+end
+
+* windows
+* The clock stops at cal_done with one code in the DAC. The ramp window is
+* clock 39, half a clock after cal_done. The level window is clocks 41.5 to
+* 43.5, a clock after the input reached the level, so both OTAs have settled.
+* Slopes are least-squares fits over a window, which for a quadratic give
+* the slope at the window's centre. Everything is taken differentially: the
+* OTAs' common-mode loops still ring by about a millivolt, and the currents
+* that this draws from the summing nodes' poly and junctions are common mode.
+if $?measure
+  let ramp = 39 * n
+  let level = 41.5 * n
+  let length_ramp = n
+  let length_level = 2 * n
+  let x = v(inp) - v(xdut.sump) - v(inn) + v(xdut.sumn)
+  let s1 = v(xdut.sump) - v(xdut.sumn)
+  let y1 = v(xdut.y1p) - v(xdut.sump) - v(xdut.y1n) + v(xdut.sumn)
+  let u2 = v(xdut.y1p) - v(xdut.xint2.sump) - v(xdut.y1n) + v(xdut.xint2.sumn)
+  let y2 = v(xdut.y2p) + v(xdut.y1p) - 2 * v(xdut.xint2.sump) - v(xdut.y2n) - v(xdut.y1n) + 2 * v(xdut.xint2.sumn)
+  foreach window ramp level
+    let k = $window
+    let m = length_$window
+    let step = (vector(m) - (m - 1) / 2) * ts / n
+    let x_$window = mean(x[k, k + m - 1])
+    let s1_$window = mean(s1[k, k + m - 1])
+    let u2_$window = mean(u2[k, k + m - 1])
+    let dy1_$window = mean(step * y1[k, k + m - 1]) / mean(step * step)
+    let dy2_$window = mean(step * y2[k, k + m - 1]) / mean(step * step)
+  end
+
+* integrator 1
+* Between the windows the input current changes by the step in x and the
+* DAC's current by the step in s1 over its own resistance, which is R1 (its
+* three units a side are the input resistor's).
+  let tau1 = -((x_level - s1_level) - (x_ramp - s1_ramp)) / (dy1_level - dy1_ramp)
+
+* integrator 2
+* With Rz = R2, y2 + y1 - 2 s2 is minus the voltage across C2 alone, so its
+* slope holds no part of Rz or of the capacitor across it.
+  let tau2 = -u2_level / dy2_level
 
 * integrator passives
-let r1 = 0.1 / abs(i(vr1b)[last])
-let r2 = 0.1 / abs(i(vr2b)[last])
-let c1 = abs(i(vc1b)[last]) * 300n / 0.1
-let c2 = abs(i(vc2b)[last]) * 300n / 0.1
-let r1_kohm = r1 / 1k
-let r2_kohm = r2 / 1k
-let c1_pf = c1 / 1p
-let c2_pf = c2 / 1p
-let rc_deviation1_pct = 100 * (r1 * c1 / 156.25n - 1)
-let rc_deviation2_pct = 100 * (r2 * c2 / 240.38n - 1)
-let rc_error_1 = abs(rc_deviation1_pct)
-let rc_error_2 = abs(rc_deviation2_pct)
-echo "r1_kohm = $&r1_kohm"
-echo "c1_pf = $&c1_pf"
-echo "r2_kohm = $&r2_kohm"
-echo "c2_pf = $&c2_pf"
-echo "rc_deviation1_pct = $&rc_deviation1_pct"
-echo "rc_deviation2_pct = $&rc_deviation2_pct"
-echo "rc_error_pct = $&rc_error_1"
-echo "rc_error_pct = $&rc_error_2"
+  let r1_kohm = (r1_p + r1_n) / 2k
+  let c1_pf = tau1 / (r1_kohm * 1n)
+  let rc_deviation1_pct = 100 * (tau1 / ts - 1)
+  let rc_deviation2_pct = 100 * (tau2 / (2.5 * ts) - 1)
+  let rc_error1 = abs(rc_deviation1_pct)
+  let rc_error2 = abs(rc_deviation2_pct)
+  echo "r1_kohm = $&r1_kohm"
+  echo "c1_pf = $&c1_pf"
+  echo "rc_deviation1_pct = $&rc_deviation1_pct"
+  echo "rc_deviation2_pct = $&rc_deviation2_pct"
+  echo "rc_error_pct = $&rc_error1"
+  echo "rc_error_pct = $&rc_error2"
+else
+  echo "cal_done came after the first window, so nothing is measured"
+end
 .endc
 .end
