@@ -65,6 +65,8 @@ def sqndr_db(values, tone_bin, band_bin):
 
     The mean is removed before a Hann window, so DC leaves no skirt. The tone
     owns its bin and one bin either side; bins 1 to band_bin hold everything else.
+    The floor under the tone's three bins is the mean of the in-band bins two
+    away from the tone, so the tone's bins still carry their share of the noise.
     """
     values = np.asarray(values, dtype=float)
     n = values.size
@@ -75,8 +77,10 @@ def sqndr_db(values, tone_bin, band_bin):
     window = np.hanning(n + 1)[:n]
     spectrum = np.abs(np.fft.rfft((values - values.mean()) * window)) ** 2
     signal_bins = [tone_bin - 1, tone_bin, tone_bin + 1]
-    signal = spectrum[signal_bins].sum()
-    noise = spectrum[1 : band_bin + 1].sum() - signal
+    neighbours = [k for k in (tone_bin - 2, tone_bin + 2) if 1 <= k <= band_bin]
+    floor = spectrum[neighbours].mean()
+    signal = spectrum[signal_bins].sum() - len(signal_bins) * floor
+    noise = spectrum[1 : band_bin + 1].sum() - spectrum[signal_bins].sum() + len(signal_bins) * floor
     if signal <= 0:
         raise MeasurementError("no tone in the record")
     if noise <= 0:
@@ -85,16 +89,16 @@ def sqndr_db(values, tone_bin, band_bin):
 
 
 def power_uw(sources):
-    """Power delivered by the bench's sources, from (volts, mean branch current) pairs.
+    """Power drawn from the bench's sources, from (volts, mean branch current) pairs.
 
-    ngspice counts a branch current positive into the source's + node, so a source
-    delivers -V x I.
+    A reference that sinks current still costs power in the buffer that sinks
+    it, so every source counts |V x I|.
     """
     total = 0.0
     for volts, amps in sources:
         if not (np.isfinite(volts) and np.isfinite(amps)):
             raise MeasurementError("non-numeric source voltage or current")
-        total += -volts * amps
+        total += abs(volts * amps)
     return total * 1e6
 
 

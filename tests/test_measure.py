@@ -83,14 +83,38 @@ def test_sqndr_white_noise_known_answer():
     n, tone_bin, band_bin, sigma = 16384, 11, 128, 1e-3
     rng = np.random.default_rng(7)
     record = _sine(n, tone_bin) + rng.normal(0, sigma, n)
-    noise_bins = band_bin - 3
-    expected = 10 * np.log10((0.7**2 / 2) / (sigma**2 * noise_bins / (n / 2)))
+    expected = 10 * np.log10((0.7**2 / 2) / (sigma**2 * band_bin / (n / 2)))
     assert sqndr_db(record, tone_bin, band_bin) == pytest.approx(expected, abs=1.0)
 
     # twice the noise voltage must read 6 dB lower
     rng = np.random.default_rng(7)
     louder = _sine(n, tone_bin) + rng.normal(0, 2 * sigma, n)
     assert sqndr_db(louder, tone_bin, band_bin) == pytest.approx(expected - 6.0, abs=1.0)
+
+
+def _mean_sqndr_db(records, tone_bin, band_bin, sigma, n, seed):
+    """SQNDR of the mean noise to signal ratio over many records with a white floor."""
+    rng = np.random.default_rng(seed)
+    ratios = []
+    for _ in range(records):
+        record = _sine(n, tone_bin) + rng.normal(0, sigma, n)
+        ratios.append(10 ** (-sqndr_db(record, tone_bin, band_bin) / 10))
+    return -10 * np.log10(np.mean(ratios))
+
+
+def test_sqndr_small_band_keeps_the_floor_under_the_tone():
+    # The loop's case: 1024 codes, tone in bin 2, band of 8 bins. The tone's
+    # three bins must not take their share of the floor with them, which read
+    # 10 log10(8/5) = 2.0 dB high. The mean is taken of the noise to signal
+    # ratio over 400 records, so one record's scatter does not bias it.
+    n, sigma = 1024, 1e-3
+    expected = 10 * np.log10((0.7**2 / 2) / (sigma**2 * 8 / (n / 2)))
+    assert expected == pytest.approx(71.95, abs=0.01)
+    assert _mean_sqndr_db(400, 2, 8, sigma, n, seed=11) == pytest.approx(expected, abs=0.3)
+
+    # a tone with in-band bins on both sides
+    expected = 10 * np.log10((0.7**2 / 2) / (sigma**2 * 16 / (n / 2)))
+    assert _mean_sqndr_db(400, 6, 16, sigma, n, seed=12) == pytest.approx(expected, abs=0.3)
 
 
 def test_sqndr_counts_in_band_harmonic_only():
@@ -111,11 +135,13 @@ def test_sqndr_rejects_bad_setups():
         sqndr_db(np.zeros(1024), 2, 8)
 
 
-def test_power_sums_delivered_power_in_any_order():
+def test_power_counts_every_source_as_drawn_in_any_order():
+    # VREFN sinks 1 uA: its buffer still spends 0.6 uW
     sources = [(1.8, -10e-6), (1.2, -1e-6), (0.6, 1e-6)]
-    assert power_uw(sources) == pytest.approx(18.6)
-    assert power_uw(list(reversed(sources))) == pytest.approx(18.6)
-    assert power_uw([(1.8, 10e-6)]) == pytest.approx(-18.0)
+    assert power_uw(sources) == pytest.approx(19.8)
+    assert power_uw(list(reversed(sources))) == pytest.approx(19.8)
+    assert power_uw([(0.6, 2e-6)]) == pytest.approx(1.2)
+    assert power_uw([(1.8, 10e-6)]) == pytest.approx(18.0)
     with pytest.raises(MeasurementError):
         power_uw([(1.8, float("nan"))])
 
