@@ -42,12 +42,11 @@ xd4 d2 dbot vss sky130_fd_pr__res_high_po w=2 l=183.6
 xnen dbot hold vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * threshold capacitor
-* Three base banks held at code 6, like the timer node at the target, so the
-* comparator's kickback is common mode. With the divider's 22.5 kohm it
-* settles in about 105 ns.
-xref1 vss vth vss vdd vdd vss vdd vss mekloop_capbank
-xref2 vss vth vss vdd vdd vss vdd vss mekloop_capbank
-xref3 vss vth vss vdd vdd vss vdd vss mekloop_capbank
+* One plate of 72 plates' area, like the timer node at the target, so the
+* comparator's kickback is common mode. Only its value matters here, so it
+* carries no switches. With the divider's 22.5 kohm it settles in about
+* 105 ns.
+xcth vth vss sky130_fd_pr__cap_mim_m3_1 w=48.26 l=48.26
 
 * StrongARM comparator
 * Input pair of 24 um2 each: 1.2 mV offset sigma over 30 seeds at tt, 0.29%
