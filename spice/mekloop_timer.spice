@@ -14,11 +14,11 @@ xpchg rtop tchgn vrefp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=
 * code step (2.7%) above the integrators' target, so the search rounds near
 * code 0 instead of truncating. The head is 0.6% of a segment, so the shorter
 * segment tracks the unit to about 0.01% over corners.
-xr1 rtop r1 vss sky130_fd_pr__res_high_po w=2 l=162.6
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=2 l=162.6
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=2 l=162.6
-xr4 r3 r4 vss sky130_fd_pr__res_high_po w=2 l=162.6
-xr5 r4 tn vss sky130_fd_pr__res_high_po w=2 l=162.6
+xr1 rtop r1 vss sky130_fd_pr__res_high_po w=2 l=162.0
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=2 l=162.0
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=2 l=162.0
+xr4 r3 r4 vss sky130_fd_pr__res_high_po w=2 l=162.0
+xr5 r4 tn vss sky130_fd_pr__res_high_po w=2 l=162.0
 
 * timer capacitor, three base banks
 * Switched plates on the timer node, so the bottom-plate load goes to vss and
