@@ -44,11 +44,11 @@ ibias vdd ibias 5u
 * input, 50 ohm a side
 * 0.2 V differential through calibration. From cal_done on the DAC holds one
 * code, and the input takes that code's DAC level (n of d0 to d2 set), at
-* which integrator 1's input and DAC currents cancel. Until clock 40 it sits
-* 0.15 V (differential, vramp) above that level and comes down to it over
+* which integrator 1's input and DAC currents cancel. Until clock 41 it sits
+* 0.08 V (differential, vramp) above that level and comes down to it over
 * half a clock, so integrator 1 ramps first and then holds, and integrator 2
 * integrates a constant. The soft edge keeps the OTAs' ringing small.
-vramp ramp 0 pwl(0 0.075 {40 * ts} 0.075 {40.5 * ts} 0)
+vramp ramp 0 pwl(0 0.04 {41 * ts} 0.04 {41.5 * ts} 0)
 bvinp inp_s 0 v = {vcm_bench + 0.1} + v(cal_done) / {vdd} * ({vcm_bench - vrefp_bench - 0.1}
 + + (v(d0) + v(d1) + v(d2)) / {vdd} * {(vrefp_bench - vrefn_bench) / 3} + v(ramp))
 bvinn inn_s 0 v = {vcm_bench - 0.1} + v(cal_done) / {vdd} * ({vcm_bench - vrefn_bench + 0.1}
@@ -89,11 +89,11 @@ cdone cal_done 0 10f
 .control
 set xtrtol=3
 
-* 300 time points a clock for the window means, at most 5 ns a step
+* 300 time points a clock for the window means, at most 10 ns a step
 let ts = @vclk[pulse][6]
 let tstep = ts / 300
-let tstop = 43.5 * ts
-tran $&tstep $&tstop 0 5n
+let tstop = 44.5 * ts
+tran $&tstep $&tstop 0 10n
 
 * calibration time and code
 meas tran t_release when v(rst_n)=0.9 rise=1
@@ -123,16 +123,18 @@ end
 
 * windows
 * The clock stops at cal_done with one code in the DAC. The ramp window is
-* clock 39, half a clock after cal_done. The level window is clocks 41.5 to
-* 43.5, a clock after the input reached the level, so both OTAs have settled.
+* clocks 39.75 to 41, more than a clock after cal_done, and the level window
+* clocks 42.5 to 44.5, a clock after the input reached the level, so both
+* OTAs have settled. At fast devices, high R and C and 105 C, a ramp window
+* that began half a clock after cal_done still read integrator 1 0.67% high.
 * Slopes are least-squares fits over a window, which for a quadratic give
 * the slope at the window's centre. Everything is taken differentially: the
 * OTAs' common-mode loops still ring by about a millivolt, and the currents
 * that this draws from the summing nodes' poly and junctions are common mode.
 if $?measure
-  let ramp = 39 * n
-  let level = 41.5 * n
-  let length_ramp = n
+  let ramp = 39.75 * n
+  let level = 42.5 * n
+  let length_ramp = 1.25 * n
   let length_level = 2 * n
   let x = v(inp) - v(xdut.sump) - v(inn) + v(xdut.sumn)
   let s1 = v(xdut.sump) - v(xdut.sumn)
