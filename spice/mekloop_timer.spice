@@ -10,9 +10,10 @@ xpchg rtop tchgn vrefp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=
 * replica resistor
 * Five segments of the DAC unit's width and material, so the sheet, width and
 * temperature errors track R1 and R2. The length trims the replica, because
-* the bank can only change by whole base banks: it puts the decision half a
-* code step (2.7%) above the integrators' target, so the search rounds near
-* code 0 instead of truncating. The head is 0.6% of a segment, so the shorter
+* the bank can only change by whole base banks: it puts the decision about
+* half a code step (2.5%) above the integrators' target, so the search rounds
+* near code 0 instead of truncating. Near code 15, where a step is 3%, that
+* leaves -0.5% to +2.5%. The head is 0.6% of a segment, so the shorter
 * segment tracks the unit to about 0.01% over corners.
 xr1 rtop r1 vss sky130_fd_pr__res_high_po w=2 l=162.0
 xr2 r1 r2 vss sky130_fd_pr__res_high_po w=2 l=162.0
