@@ -102,6 +102,48 @@ Calibration
      - A NAND latch on the comparator's outputs loaded them unequally, depending on its state.
      - Kit inverters on both outputs and a NOR latch after them. The nominal offset is 0.75 mV.
      - scratch threshold sweep, tt
+   * - The timer comparator's offset sigma was 1.94 mV with 8 um2 input devices, against 1.5 mV.
+     - Input devices too small for the timer's share of the RC budget.
+     - 24 um2 input devices, 1.20 mV sigma (0.29% of RC).
+     - scratch comparator deck, tt, 30 seeds
+   * - ``cap_scale`` in the cal bench moved nothing.
+     - The kit's MIM density comes from an included file, where the first ``.param`` holds, and
+       ``alterparam`` cannot reach it.
+     - ``rc_scale`` shortens the clock period instead, which moves the code and the error as
+       scaling every R and C by the same ratio would.
+     - sweep of ``cal``, tt
+   * - Integrator 1's RC read 5% high when measured in place.
+     - OTA1's virtual ground moves about 10 mV with the ramp rate (finite GBW), which changes the
+       DAC's current.
+     - The DAC's own resistance, which is R1, corrects the reading.
+     - ``cal``, tt
+   * - The p and n sides read 0.5% to 1% apart in opposite directions.
+     - The OTAs' common-mode loops ring by about 1 mV and draw common-mode current through the
+       summing nodes' poly.
+     - Every quantity is taken differentially.
+     - ``cal``, tt
+   * - Integrator 2's RC read -7% to +13%.
+     - With y1 ramping, OTA2 never settled within the window.
+     - y1 is held flat by driving the input at the frozen code's DAC level, and C2's voltage is
+       read as -(y2 + y1 - 2 s2).
+     - ``cal``, tt
+   * - Window means ran 5% to 8% long.
+     - ``meas avg`` snaps ``from`` and ``to`` to time points.
+     - The records are linearized onto 300 points a clock and averaged as vectors.
+     - ``cal``, tt
+   * - The bench's input extrapolated to 24 V.
+     - A behavioural ``pwl()`` table without end points.
+     - End points in the table.
+     - ``cal``, tt
+   * - At fast devices with high R and C and 105 C, integrator 1 read 0.67% high.
+     - The ramp window began only half a clock after release of the integrators.
+     - The window runs from clock 39.75 to 41.
+     - ``cal``, fast devices, high R and C, 105 C
+   * - One plate as the divider input's capacitor lowered the decision level by 0.3% of RC and moved
+       the code-0 change at ss_cold.
+     - Its kickback no longer matched the three banks on the timer node.
+     - Replica segments trimmed from 162.6 um to 162.0 um.
+     - ``cal``, ss_cold
 
 Loop
 ----
@@ -141,10 +183,67 @@ Loop
        capacitance and its phase margin restored without Cf), or the coefficients must be
        chosen for the delay as built. The ideal loop keeps 75 to 79 dB from 0.63 to 0.85 Ts
        with c1 = 0.5. Attempt 2, in a scratch copy and not committed, set c1 = 0.5 by raising
-       C2's cnom from 0.80128 pF to 1.04167 pF: 61.7 dB, a histogram of 225, 283, 295 and 221
-       that matches the ideal loop, and the in-band floor down to -70 dBFS. The third
+       C2's cnom from 0.80128 pF to 1.04167 pF: 61.7 dB and the in-band floor down to -70 dBFS.
+       Its histogram of 225, 283, 295 and 221 uses the outer codes far more than the ideal
+       loop at 0.85 Ts (147, 361, 374, 142), so the loop ran with more delay or gain than
+       assumed, and integrator 2 clipped at both rails. The third
        harmonic (bin 6, 37.5 kHz) then stands at -66.4 dBFS, -63 dBc, so distortion is the
-       next limit. Its source (OTA2 swing, the poly resistors' voltage coefficient or the
-       quantizer's sampling switches) is not found yet.
+       next limit. Its source was not found in that attempt. The res_high_po model is linear in
+       ngspice, so the poly resistors are not it.
      - ``loop_sine``, tt: attempt 1 as committed (52.4 dB, and 54.9 dB in the CI run with
        the quantizer's final sizes), attempt 2 with C2 changed
+
+Quantizer
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 32 16
+
+   * - Symptom
+     - Cause
+     - Fix
+     - Run
+   * - Held references 2.4 mV from their taps at ss_cold.
+     - Standard W = 1 um sampling gates are nearly off at mid-rail.
+     - LVT sampling gates.
+     - ``quant_codes``, ss_cold
+   * - Decisions wrong within several mV of the trip point.
+     - Device bypass with 10 ns steps.
+     - No bypass in the quantizer benches.
+     - scratch threshold-ramp deck, tt
+   * - Random decisions within about +-5 mV of the trip point at ff_hot.
+     - Trapezoidal integration with steps of 2 ns and more.
+     - Gear integration in the quantizer benches.
+     - threshold ramp, ff_hot
+   * - A retiming flip-flop's slave latch flipped while a comparator regenerated.
+     - Long time steps across the regeneration.
+     - ``quant_offset`` holds the code through drivers and reads the SR latch outputs.
+     - scratch ``quant_offset``, tt
+   * - The lower comparator's threshold moved 5 mV (tt) and 7 mV (ff_hot) with the bench's source.
+     - With 10 kohm alone, the charge injected at switch-off splits with the source.
+     - 200 fF on the input node, as OTA2's output presents.
+     - ``quant_offset``, nominal
+   * - A decision at 1 uV could not be placed.
+     - The simulator's own error near the trip point is about 1 uV, and the delay is nearly flat
+       below 100 uV.
+     - The trip point is located to 0.6 uV and the decision timed 1 uV either side of it.
+     - ``quant_decision``, ss_cold
+   * - Drawn comparators showed 15 to 23 mV offsets.
+     - Shared-drain ABBA put pa about 3 fF above pb, and 1 fF on either node moves the threshold
+       by about 5 mV.
+     - Separate mirrored fingers, mirrored latch and precharge devices, equal-length tracks and
+       shields.
+     - ``quant_offset``, extracted, tt
+   * - The upper comparator's threshold was -16 mV on the drawn core.
+     - Clock straps beside reference straps coupled 1.7 fF into 53 to 87 fF reference nodes.
+     - Grounded lines between the strap pairs and shield tracks.
+     - ``quant_offset``, extracted, tt
+   * - Held references 2.7 mV off at ss_cold on the drawn core (``quant_refs`` failed).
+     - 50 kohm ladder units with the drawn wiring's capacitance settle too slowly.
+     - 25 kohm ladder units (4 uA).
+     - ``quant_codes``, extracted, ss_cold
+   * - Probes of the held gates read nothing on the extracted netlist.
+     - Probe names built at run time were not renamed for the extracted netlist.
+     - Literal probe names.
+     - ``quant_codes``, extracted
