@@ -2,11 +2,11 @@
 .subckt mekloop_bias ibias vbp vdd vss
 
 * input diode and mirror
-* The unit cells are the OTAs' own (NMOS 1.33/8 at 0.5 uA, PMOS 14/2 at
-* 1 uA), so the mirrors see one width. 1 uA in the PMOS diode keeps the block
+* Fingers of the OTAs' own unit widths (NMOS 1.33/8 at 0.5 uA, PMOS 14/2 at
+* 1 uA), so the mirrors see one finger width. 1 uA in the PMOS diode keeps the block
 * near its 9 uW share.
-xn0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=8 m=10 ad=0.386 as=0.386 pd=3.24 ps=3.24
-xn1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=8 m=2 ad=0.386 as=0.386 pd=3.24 ps=3.24
+xn0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=13.3 l=8 nf=10 ad=3.86 as=3.86 pd=32.4 ps=32.4
+xn1 vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2.66 l=8 nf=2 ad=0.772 as=0.772 pd=6.48 ps=6.48
 
 * PMOS diode, gm/ID 16, L 2 um
 xp0 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58

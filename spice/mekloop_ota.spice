@@ -1,10 +1,12 @@
 * mekloop_ota: Miller two-stage fully differential OTA with resistive CMFB sensing
 .subckt mekloop_ota inp inn outp outn vcm vbp vdd vss scale=1
 
-* Each device is a unit cell repeated count x scale times (scale 1 for OTA2
-* at 16 uA, 2 for OTA1 at 32 uA), so every mirror keeps the width of the bias
-* block's diodes. The kit bins its models by width, and mirrors between
-* unequal widths came out up to 40% off.
+* Each device is count x scale fingers of one unit width (scale 1 for OTA2
+* at 16 uA, 2 for OTA1 at 32 uA), so every mirror keeps the finger width of
+* the bias block's diodes. The kit bins its models by finger width, and
+* mirrors between unequal widths came out up to 40% off. Fingers, not copies
+* with m, because the kit's mismatch would see the area of one copy and draw
+* once for all of them.
 .param side_comp = {sqrt(95 * scale)}
 .param l_zero = {70 / scale}
 
@@ -13,44 +15,44 @@
 * OTA1) for flicker noise. LVT devices with their wells on the tail keep the
 * tail saturated at 1.71 V, -20 C with a 0.9 V input common mode (0.16 V
 * across xm0).
-xm1p xp inp tail tail sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m={scale} ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm1n xn inn tail tail sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m={scale} ad=4.35 as=4.35 pd=30.58 ps=30.58
+xm1p xp inp tail tail sky130_fd_pr__pfet_01v8_lvt w={15 * scale} l=1 nf={scale} ad={4.35 * scale} as={4.35 * scale} pd={30.58 * scale} ps={30.58 * scale}
+xm1n xn inn tail tail sky130_fd_pr__pfet_01v8_lvt w={15 * scale} l=1 nf={scale} ad={4.35 * scale} as={4.35 * scale} pd={30.58 * scale} ps={30.58 * scale}
 * Two small devices on vcm take about an eighth of the tail at balance. With
 * hold high the loop had a second DC state (outputs near 1.4 V, the pair cut
 * off, xp and xn at ground). There they take the whole tail, pull xp and xn
 * up and bring the outputs back down.
-xm2p xp vcm tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m={scale} ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm2n xn vcm tail tail sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m={scale} ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2p xp vcm tail tail sky130_fd_pr__pfet_01v8_lvt w={4 * scale} l=2 nf={scale} ad={1.16 * scale} as={1.16 * scale} pd={8.58 * scale} ps={8.58 * scale}
+xm2n xn vcm tail tail sky130_fd_pr__pfet_01v8_lvt w={4 * scale} l=2 nf={scale} ad={1.16 * scale} as={1.16 * scale} pd={8.58 * scale} ps={8.58 * scale}
 * gm/ID 16, L 2 um, for a low saturation voltage, four 1 uA units
-xm0 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 m={4*scale} ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm0 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * 4 * scale} l=2 nf={4 * scale} ad={4.06 * 4 * scale} as={4.06 * 4 * scale} pd={28.58 * 4 * scale} ps={28.58 * 4 * scale}
 
 * first-stage loads
 * Three quarters of each side's current flows in a fixed load, gm/ID 12 at
 * L 8 um (64 um2 in OTA1) for flicker noise. The CMFB steers only the last
 * quarter, gm/ID 14 at L 4 um, through small devices, so its control node
 * stays fast.
-xm3p xp nb vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=8 m={3*scale} ad=0.386 as=0.386 pd=3.24 ps=3.24
-xm3n xn nb vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=8 m={3*scale} ad=0.386 as=0.386 pd=3.24 ps=3.24
-xm4p xp ncm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m={scale} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4n xn ncm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m={scale} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3p xp nb vss vss sky130_fd_pr__nfet_01v8 w={1.33 * 3 * scale} l=8 nf={3 * scale} ad={0.386 * 3 * scale} as={0.386 * 3 * scale} pd={3.24 * 3 * scale} ps={3.24 * 3 * scale}
+xm3n xn nb vss vss sky130_fd_pr__nfet_01v8 w={1.33 * 3 * scale} l=8 nf={3 * scale} ad={0.386 * 3 * scale} as={0.386 * 3 * scale} pd={3.24 * 3 * scale} ps={3.24 * 3 * scale}
+xm4p xp ncm vss vss sky130_fd_pr__nfet_01v8 w={scale} l=4 nf={scale} ad={0.29 * scale} as={0.29 * scale} pd={2.58 * scale} ps={2.58 * scale}
+xm4n xn ncm vss vss sky130_fd_pr__nfet_01v8 w={scale} l=4 nf={scale} ad={0.29 * scale} as={0.29 * scale} pd={2.58 * scale} ps={2.58 * scale}
 
 * load bias, 1 uA per scale
 * The replica input device puts xm10 at the tail's drain voltage, so the fixed
 * loads follow the tail current over corners and the CMFB steers only a small
 * error. With xm10 at 1 V the ratio moved enough to leave the output common
 * mode 12 mV off vcm at ss_cold.
-xm12 nb vcm nr nr sky130_fd_pr__pfet_01v8_lvt w=15 l=1 m={scale} ad=4.35 as=4.35 pd=30.58 ps=30.58
-xm10 nr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 m={scale} ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm11 nb nb vss vss sky130_fd_pr__nfet_01v8 w=1.33 l=8 m={2*scale} ad=0.386 as=0.386 pd=3.24 ps=3.24
+xm12 nb vcm nr nr sky130_fd_pr__pfet_01v8_lvt w={15 * scale} l=1 nf={scale} ad={4.35 * scale} as={4.35 * scale} pd={30.58 * scale} ps={30.58 * scale}
+xm10 nr vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * scale} l=2 nf={scale} ad={4.06 * scale} as={4.06 * scale} pd={28.58 * scale} ps={28.58 * scale}
+xm11 nb nb vss vss sky130_fd_pr__nfet_01v8 w={1.33 * 2 * scale} l=8 nf={2 * scale} ad={0.386 * 2 * scale} as={0.386 * 2 * scale} pd={3.24 * 2 * scale} ps={3.24 * 2 * scale}
 
 * second stage
 * Driver gm/ID 15, L 1 um, 5 uA per scale. Its gm puts the output pole well
 * above the loop's crossover. The source runs at gm/ID 16 so that it stays
 * saturated with the output at 1.44 V and vdd at 1.71 V.
-xm5p outp xp vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 m={scale} ad=0.928 as=0.928 pd=6.98 ps=6.98
-xm5n outn xn vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 m={scale} ad=0.928 as=0.928 pd=6.98 ps=6.98
-xm6p outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 m={5*scale} ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm6n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 m={5*scale} ad=4.06 as=4.06 pd=28.58 ps=28.58
+xm5p outp xp vss vss sky130_fd_pr__nfet_01v8 w={3.2 * scale} l=1 nf={scale} ad={0.928 * scale} as={0.928 * scale} pd={6.98 * scale} ps={6.98 * scale}
+xm5n outn xn vss vss sky130_fd_pr__nfet_01v8 w={3.2 * scale} l=1 nf={scale} ad={0.928 * scale} as={0.928 * scale} pd={6.98 * scale} ps={6.98 * scale}
+xm6p outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * 5 * scale} l=2 nf={5 * scale} ad={4.06 * 5 * scale} as={4.06 * 5 * scale} pd={28.58 * 5 * scale} ps={28.58 * 5 * scale}
+xm6n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * 5 * scale} l=2 nf={5 * scale} ad={4.06 * 5 * scale} as={4.06 * 5 * scale} pd={28.58 * 5 * scale} ps={28.58 * 5 * scale}
 
 * Miller compensation
 * Cc is 0.19 pF per scale for about 20 MHz. Cc and 1/gm5 both scale with the
@@ -75,11 +77,11 @@ xcsn outn vs sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * An output common mode above vcm lowers the current of xm8s, and so the
 * gate voltage of the steered loads, which raises xp and xn and pulls the
 * outputs down. gm/ID 16, 0.5 uA per side and scale.
-xm9 ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=2 m={scale} ad=4.06 as=4.06 pd=28.58 ps=28.58
-xm8s ncm vs ctail ctail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m={scale} ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm8r nref vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 m={scale} ad=2.32 as=2.32 pd=16.58 ps=16.58
-xm7s ncm ncm vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m={scale} ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm7r nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 m={scale} ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm9 ctail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * scale} l=2 nf={scale} ad={4.06 * scale} as={4.06 * scale} pd={28.58 * scale} ps={28.58 * scale}
+xm8s ncm vs ctail ctail sky130_fd_pr__pfet_01v8_lvt w={8 * scale} l=1 nf={scale} ad={2.32 * scale} as={2.32 * scale} pd={16.58 * scale} ps={16.58 * scale}
+xm8r nref vcm ctail ctail sky130_fd_pr__pfet_01v8_lvt w={8 * scale} l=1 nf={scale} ad={2.32 * scale} as={2.32 * scale} pd={16.58 * scale} ps={16.58 * scale}
+xm7s ncm ncm vss vss sky130_fd_pr__nfet_01v8 w={scale} l=4 nf={scale} ad={0.29 * scale} as={0.29 * scale} pd={2.58 * scale} ps={2.58 * scale}
+xm7r nref nref vss vss sky130_fd_pr__nfet_01v8 w={scale} l=4 nf={scale} ad={0.29 * scale} as={0.29 * scale} pd={2.58 * scale} ps={2.58 * scale}
 
 * wire loads, estimated until drawn
 cwxp xp vss 3f
