@@ -36,6 +36,10 @@ xrn xn sumn vss mekloop_runit
 
 * wire loads, estimated until drawn
 * The unit's far end runs to the first integrator, about 10 fF of metal 2 for each slice.
+* The kit's inverters carry no junction areas, so each inv_2 output gets its
+* drain junctions, about 1 fF, beside the routing to four switch gates.
+cwdn dn vss 3f
+cwdb db vss 3f
 cwxp xp vss 5f
 cwxn xn vss 5f
 cwsp sump vss 10f

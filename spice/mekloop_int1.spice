@@ -25,10 +25,13 @@ xsnn outn hold sumn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xspn outn holdb sumn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads, estimated until drawn
+* The inverter's output drives two switch gates; it carries no junction areas
+* in the kit's netlist, so its drain junctions (about 1 fF) are added here.
 cwsp sump vss 10f
 cwsn sumn vss 10f
 cwop outp vss 20f
 cwon outn vss 20f
+cwhb holdb vss 1f
 .ends mekloop_int1_network
 
 .subckt mekloop_int1 inp inn sump sumn outp outn vcm b0 b1 b2 b3 hold vbp vdd vss
