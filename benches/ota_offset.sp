@@ -1,5 +1,6 @@
 mekloop ota_offset: input-referred offset of OTA1 in its integrator
 .include spice/mekloop_int1.spice
+.include spice/mekloop_int2.spice
 
 * supply, bias and references
 vdd vdd 0 {vdd}
@@ -31,8 +32,8 @@ xdac3n vcm sumn vss mekloop_runit
 
 * integrator 1, loaded by R2 of integrator 2
 xint1 inp inn sump sumn outp outn vcm b0 b1 b2 b3 hold vbp vdd vss mekloop_int1
-xr2p outp vcm vss mekloop_runit
-xr2n outn vcm vss mekloop_runit
+xr2p outp vcm vss mekloop_int2_resistor
+xr2n outn vcm vss mekloop_int2_resistor
 
 .control
 save v(sump) v(sumn) v(outp) v(outn)
