@@ -19,9 +19,10 @@ vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 50
 vdac dac_src 0 0.9
 rdac dac_src dac 50
-vin in_src 0 0.9
-rinp in_src inp 50
-rinn in_src inn 50
+vinp inp_src 0 dc 0.9 ac 0
+vinn inn_src 0 dc 0.9 ac 0
+rinp inp_src inp 50
+rinn inn_src inn 50
 
 * common-mode injection in series with each OTA's vcm input
 vcmi1 vcm1 vcm dc 0 ac 0
@@ -46,33 +47,38 @@ xdac3n dac sumn1 vss mekloop_runit
 
 * load of integrator 1
 * R2 of integrator 2 ends on its virtual ground, a VCM source here, so OTA1
-* carries the full 300 kohm at DC. Integrator 2 is driven from its own source
-* instead, because its sum node is no virtual ground below a few kHz.
-xr2p n1p vcm vss mekloop_runit
-xr2n n1n vcm vss mekloop_runit
+* carries the full 250 kohm at DC. Integrator 2 is driven from the input
+* source instead, because its sum node is no virtual ground below a few kHz.
+xr2p n1p vcm vss mekloop_int2_resistor
+xr2n n1n vcm vss mekloop_int2_resistor
 
 * integrator 2
 xnet2 inp inn sump2 sumn2 n2p n2n b0 b1 b2 b3 hold vdd vss mekloop_int2_network
 xota2 sumn2 sump2 o2p o2n vcm2 vbp vdd2 vss mekloop_ota scale=1
 
-* quantizer input, estimated
-* Three comparators' input pairs, about 60 fF per side in all, until the
-* quantizer is measured.
-cqp n2p vss 60f
-cqn n2n vss 60f
+* load of integrator 2: the quantizer itself
+* The clock is held low, so the sampling switches track and the hold
+* capacitors and held gates load y2 as they do during the track phase.
+vclk clk_src 0 0
+rclk clk_src clk 50
+vqp vqp_src 0 1.25
+rqp vqp_src vqp 50
+vqn vqn_src 0 0.55
+rqn vqn_src vqn 50
+xquant n2p n2n clk d0 d1 d2 vqp vqn vdd vss mekloop_quantizer
+cd0 d0 vss 20f
+cd1 d1 vss 20f
+cd2 d2 vss 20f
 
-* OTA2 output swing
-* A copy of OTA2 at a DC gain of -1 through unit resistors, which loads it
-* about as Rz does at the clock rate. The differential input is stepped.
-vsp sp 0 0.9
-bsn sn 0 v = 1.8 - v(sp)
-xr3a sp s3p vss mekloop_runit
-xr3b sn s3n vss mekloop_runit
-xr3c o3p s3p vss mekloop_runit
-xr3d o3n s3n vss mekloop_runit
-xota3 s3n s3p o3p o3n vcm vbp vdd vss mekloop_ota scale=1
-c3p o3p vss 60f
-c3n o3n vss 60f
+* passives at the corner, so the loop design can undo the fixed bank code
+* One DAC unit and one R2 across 0.1 V, and one bank at code 6 from its top
+* plate with its switched side at VCM, as on the virtual ground.
+vru ru_top vcm dc 0.1
+xru ru_top vcm vss mekloop_runit
+vr2 r2_top vcm dc 0.1
+xr2t r2_top vcm vss mekloop_int2_resistor
+vcb cb_top vcm dc 0 ac 0
+xcb cb_top vcm b0 b1 b2 b3 vdd vss mekloop_capbank cnom=1.5625p
 
 * loop breaks at the OTA outputs
 * A series voltage source and a shunt current source per output, both zero
@@ -87,13 +93,24 @@ vz2n n2n o2n dc 0 ac 0
 iz2p 0 o2p dc 0 ac 0
 iz2n 0 o2n dc 0 ac 0
 
+* starting point of the operating points
+* Without it each op took about 2300 iterations through gmin stepping. At
+* ff_hot plain Newton still needs about 107 iterations, past the default 100.
+.options itl1=500
+.nodeset v(o1p)=0.9 v(o1n)=0.9 v(o2p)=0.9 v(o2n)=0.9
+.nodeset v(n1p)=0.9 v(n1n)=0.9 v(n2p)=0.9 v(n2n)=0.9
+
 .control
 save i(vdd1) i(vdd2) v(o1p) v(o1n) v(n1p) v(n1n) v(sump1) v(sumn1) i(vz1p) i(vz1n) v(vcm1) v(xota1.vs)
 save v(o2p) v(o2n) v(n2p) v(n2n) v(sump2) v(sumn2) i(vz2p) i(vz2n) v(vcm2) v(xota2.vs)
-save v(o3p) v(o3n) v(s3p) v(s3n)
+save v(inp) v(inn) i(vru) i(vr2) i(vcb)
 op
 let ota1_ua = -i(vdd1) * 1e6
 let ota2_ua = -i(vdd2) * 1e6
+let unit_ohm = -0.1 / i(vru)
+let r2_ohm = -0.1 / i(vr2)
+set unit_text = "$&unit_ohm"
+set r2_text = "$&r2_ohm"
 echo "ota1_ua = $&ota1_ua"
 echo "ota2_ua = $&ota2_ua"
 
@@ -132,6 +149,7 @@ ac dec 20 1 1g
 alter @vcmi1[acmag] = 0
 alter @vcmi2[acmag] = 1
 ac dec 20 1 1g
+alter @vcmi2[acmag] = 0
 
 * OTA1 differential loop gain from Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2)
 * The OTA's loaded gain is T over the network's feedback factor. The output of
@@ -146,6 +164,7 @@ let feedback = (ac1.v(sumn1) - ac1.v(sump1)) / (ac1.v(n1p) - ac1.v(n1n))
 let dm_mag = mag(loop_dm)
 let dm_phase = cph(loop_dm) * 180 / pi
 let gain = mag(loop_dm / feedback)
+let closed = mag(loop_dm / (1 + loop_dm))
 let cm_mag = mag(loop_cm)
 let cm_phase = cph(loop_cm) * 180 / pi
 meas ac gain_low find gain at = 10
@@ -155,6 +174,7 @@ meas ac phase_dm find dm_phase at = cross_dm
 meas ac cross_cm when cm_mag = 1 fall = last
 meas ac phase_cm find cm_phase at = cross_cm
 let gain_db = db(gain_low)
+let peak_db = db(vecmax(closed))
 let pm_dm = phase_dm + 180
 let pm_cm = phase_cm + 180
 while pm_dm gt 180
@@ -176,11 +196,12 @@ let fc_cm = cross_cm / 1e6
 echo "gain_db = $&gain_db"
 echo "pm_dm_deg = $&pm_dm"
 echo "pm_cm_deg = $&pm_cm"
+echo "ota1_peak_db = $&peak_db"
 echo "gbw_mhz = $&gbw"
 echo "fc_dm_mhz = $&fc_dm"
 echo "fc_cm_mhz = $&fc_cm"
 
-* OTA2, as OTA1
+* OTA2, as OTA1, with the closed loop's peaking and its own margin row
 let out_dm = ac3.v(o2p) - ac3.v(o2n)
 let tv = -out_dm / (ac3.v(n2p) - ac3.v(n2n))
 let into_net = ac4.i(vz2n) - ac4.i(vz2p)
@@ -191,6 +212,7 @@ let feedback = (ac3.v(sumn2) - ac3.v(sump2)) / (ac3.v(n2p) - ac3.v(n2n))
 let dm_mag = mag(loop_dm)
 let dm_phase = cph(loop_dm) * 180 / pi
 let gain = mag(loop_dm / feedback)
+let closed = mag(loop_dm / (1 + loop_dm))
 let cm_mag = mag(loop_cm)
 let cm_phase = cph(loop_cm) * 180 / pi
 meas ac gain_low find gain at = 10
@@ -200,6 +222,7 @@ meas ac phase_dm find dm_phase at = cross_dm
 meas ac cross_cm when cm_mag = 1 fall = last
 meas ac phase_cm find cm_phase at = cross_cm
 let gain_db = db(gain_low)
+let peak_db = db(vecmax(closed))
 let pm_dm = phase_dm + 180
 let pm_cm = phase_cm + 180
 while pm_dm gt 180
@@ -220,52 +243,34 @@ let fc_cm = cross_cm / 1e6
 echo "gain_db = $&gain_db"
 echo "pm_dm_deg = $&pm_dm"
 echo "pm_cm_deg = $&pm_cm"
+echo "ota2_pm_dm_deg = $&pm_dm"
+echo "ota2_peak_db = $&peak_db"
 echo "gbw_mhz = $&gbw"
 echo "fc_dm_mhz = $&fc_dm"
 echo "fc_cm_mhz = $&fc_cm"
 
-* swing: the output range where OTA2's gain stays within 6 dB of balance
-* Levels are stepped outwards from VCM, and the last one inside is kept.
-* Control variables carry the results, because each analysis opens a new plot.
-alter @vsp[acmag] = 1
-ac lin 1 1k 1k
-let gain_centre = mag((v(o3p) - v(o3n)) / (v(s3n) - v(s3p))) / 2
-set gain_half = "$&gain_centre"
-set swing_low = 0.9
-set swing_high = 0.9
-set inside = 1
-foreach level 0.5 0.475 0.45 0.425 0.4 0.375 0.35 0.325 0.3 0.275 0.25 0.225 0.2
-  let setting = 1.8 - $level
-  alter vsp dc = $&setting
-  op
-  let out_level = v(o3p)
-  set here = "$&out_level"
-  ac lin 1 1k 1k
-  let gain_here = mag((v(o3p) - v(o3n)) / (v(s3n) - v(s3p)))
-  if gain_here lt $gain_half
-    set inside = 0
-  end
-  if $inside eq 1
-    set swing_low = "$here"
-  end
-end
-set inside = 1
-foreach level 1.3 1.325 1.35 1.375 1.4 1.425 1.45 1.475 1.5 1.525 1.55 1.575 1.6
-  let setting = 1.8 - $level
-  alter vsp dc = $&setting
-  op
-  let out_level = v(o3p)
-  set here = "$&out_level"
-  ac lin 1 1k 1k
-  let gain_here = mag((v(o3p) - v(o3n)) / (v(s3n) - v(s3p)))
-  if gain_here lt $gain_half
-    set inside = 0
-  end
-  if $inside eq 1
-    set swing_high = "$here"
-  end
-end
-echo "swing_low_v = $swing_low"
-echo "swing_high_v = $swing_high"
+* integrator responses to a differential input, for the loop design
+* Both integrators hang on the same input nodes, so one run gives both. The
+* model holds the response below 1 Hz, where both integrators' DC gain is flat.
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+alter @vinn[acphase] = 180
+alter @vcb[acmag] = 1
+ac dec 100 1 1g
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
+alter @vcb[acmag] = 0
+let bank_c = -imag(i(vcb)) / (2 * pi * frequency)
+meas ac bank_f find bank_c at = 1e3
+echo "$unit_text $r2_text $&bank_f" > passives.txt
+let drive = ac7.v(inp) - ac7.v(inn)
+let h1 = (ac7.v(n1p) - ac7.v(n1n)) / drive
+let h2 = (ac7.v(n2p) - ac7.v(n2n)) / drive
+let h1_real = real(h1)
+let h1_imag = imag(h1)
+let h2_real = real(h2)
+let h2_imag = imag(h2)
+wrdata responses.txt h1_real h1_imag h2_real h2_imag
+
 .endc
 .end

@@ -41,11 +41,17 @@ xdac3n vrefn sumn vss mekloop_runit
 xint1 inp inn sump sumn o1p o1n vcm b0 b1 b2 b3 hold vbp vdd vss mekloop_int1
 xint2 o1p o1n o2p o2n vcm b0 b1 b2 b3 hold vbp vdd vss mekloop_int2
 
-* quantizer input, estimated
-* Three comparators' input pairs, about 60 fF per side in all, until the
-* quantizer is measured.
-cqp o2p vss 60f
-cqn o2n vss 60f
+* load of integrator 2: the quantizer, its clock held low so that it tracks
+vclk clk_src 0 0
+rclk clk_src clk 50
+vqp vqp_src 0 pwl(0 0 {ramp} 1.25)
+rqp vqp_src vqp 50
+vqn vqn_src 0 pwl(0 0 {ramp} 0.55)
+rqn vqn_src vqn 50
+xquant o2p o2n clk d0 d1 d2 vqp vqn vdd vss mekloop_quantizer
+cd0 d0 vss 20f
+cd1 d1 vss 20f
+cd2 d2 vss 20f
 
 .control
 save v(o1p) v(o1n) v(o2p) v(o2n) v(vcm) v(vbp)
