@@ -37,8 +37,11 @@ RZ = R2
 CF = 100e-15
 
 # loop delay from the comparators' sampling to the DAC's new level, in clocks
-# Half a clock of retiming, then the flip-flop and the DAC slice's two inverters (dac_delay bench).
-LOOP_DELAY = 0.5 + 0.6e-9 / TS
+# Half a clock of retiming and 0.5 ns more, read from a loop_dc record at tt:
+# the flip-flops follow the falling edge by 0.3 to 0.5 ns, the DAC slice's two
+# inverters add about 0.1 ns, and the sampling switches open 0.2 ns after the
+# rising edge.
+LOOP_DELAY = 0.5 + 0.5e-9 / TS
 
 # figures of the design check
 # Each SQNR from measured responses averages the noise of four tones, because
