@@ -17,6 +17,13 @@ rinn inn_s inn 50
 
 .control
 save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh) v(vdd) i(vsupply) i(vrefp) i(vrefn) i(vcm) i(vqp) i(vqn)
+save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+
+* truncation error tolerance
+* ngspice holds trtol at 1 while XSPICE devices are present, and it stays
+* there. Looser steps (xtrtol 3 or 2, with xmu damping or gear) let one kit
+* flip-flop follow its D input while its clock was low, once or twice in a
+* run: retime_errors counted it, and the mean code moved by up to 0.5% FS.
 run
 meas tran i_vdd avg i(vsupply) from=6.8855u to=26.8855u
 meas tran i_vrefp avg i(vrefp) from=6.8855u to=26.8855u
@@ -31,6 +38,36 @@ echo "vrefn 0.6 $&i_vrefn" >> power.txt
 echo "vcm 0.9 $&i_vcm" >> power.txt
 echo "vqp 1.25 $&i_vqp" >> power.txt
 echo "vqn 0.55 $&i_vqn" >> power.txt
+
+* single-ended extremes of both integrators
+* The loop leaves reset at cal_done, seven clocks before the window, and with
+* 0.4 V in it overshoots for about ten clocks (2.6 VFS at tt; the ideal loop
+* reaches 2 VFS). y2's row is judged from clock 52, once the loop has settled,
+* and the first eight clocks of the window are printed apart.
+meas tran y1p_min min v(xdut.y1p) from=6.8855u to=26.8855u
+meas tran y1p_max max v(xdut.y1p) from=6.8855u to=26.8855u
+meas tran y1n_min min v(xdut.y1n) from=6.8855u to=26.8855u
+meas tran y1n_max max v(xdut.y1n) from=6.8855u to=26.8855u
+meas tran y2p_min min v(xdut.y2p) from=8.1355u to=26.8855u
+meas tran y2p_max max v(xdut.y2p) from=8.1355u to=26.8855u
+meas tran y2n_min min v(xdut.y2n) from=8.1355u to=26.8855u
+meas tran y2n_max max v(xdut.y2n) from=8.1355u to=26.8855u
+meas tran y2p_start_min min v(xdut.y2p) from=6.8855u to=8.1355u
+meas tran y2p_start_max max v(xdut.y2p) from=6.8855u to=8.1355u
+meas tran y2n_start_min min v(xdut.y2n) from=6.8855u to=8.1355u
+meas tran y2n_start_max max v(xdut.y2n) from=6.8855u to=8.1355u
+echo "y1_low_v = $&y1p_min"
+echo "y1_low_v = $&y1n_min"
+echo "y1_high_v = $&y1p_max"
+echo "y1_high_v = $&y1n_max"
+echo "y2_low_v = $&y2p_min"
+echo "y2_low_v = $&y2n_min"
+echo "y2_high_v = $&y2p_max"
+echo "y2_high_v = $&y2n_max"
+echo "y2_start_low_v = $&y2p_start_min"
+echo "y2_start_low_v = $&y2n_start_min"
+echo "y2_start_high_v = $&y2p_start_max"
+echo "y2_start_high_v = $&y2n_start_max"
 linearize v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 wrdata codes.txt v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 .endc

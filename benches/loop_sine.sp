@@ -17,7 +17,28 @@ rinn inn_s inn 50
 
 .control
 save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
+save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+
+* trtol stays at 1, as in loop_dc
 run
+
+* single-ended extremes of both integrators over the record
+meas tran y1p_min min v(xdut.y1p) from=6.8855u to=167.1u
+meas tran y1p_max max v(xdut.y1p) from=6.8855u to=167.1u
+meas tran y1n_min min v(xdut.y1n) from=6.8855u to=167.1u
+meas tran y1n_max max v(xdut.y1n) from=6.8855u to=167.1u
+meas tran y2p_min min v(xdut.y2p) from=6.8855u to=167.1u
+meas tran y2p_max max v(xdut.y2p) from=6.8855u to=167.1u
+meas tran y2n_min min v(xdut.y2n) from=6.8855u to=167.1u
+meas tran y2n_max max v(xdut.y2n) from=6.8855u to=167.1u
+echo "y1_low_v = $&y1p_min"
+echo "y1_low_v = $&y1n_min"
+echo "y1_high_v = $&y1p_max"
+echo "y1_high_v = $&y1n_max"
+echo "y2_low_v = $&y2p_min"
+echo "y2_low_v = $&y2n_min"
+echo "y2_high_v = $&y2p_max"
+echo "y2_high_v = $&y2n_max"
 linearize v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 wrdata codes.txt v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 .endc

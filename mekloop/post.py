@@ -123,6 +123,8 @@ def loop_sine(folder, vdd):
     print(f"done_clock = {first}")
     print(f"cal_code = {bank_code(levels)}")
     print(f"sqndr_db = {sqndr_db(values, SINE_TONE_BIN, BAND_BIN):.2f}")
+    for code, level in enumerate((-1.0, -1.0 / 3.0, 1.0 / 3.0, 1.0)):
+        print(f"code{code}_count = {int(np.count_nonzero(np.isclose(values, level)))}")
 
 
 def main(argv):

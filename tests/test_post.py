@@ -115,3 +115,17 @@ def test_retime_errors_counted(tmp_path, monkeypatch, capsys):
     write_power(tmp_path)
     assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 0
     assert "retime_errors = 2" in capsys.readouterr().out
+
+
+def test_loop_sine_counts_each_code(tmp_path, monkeypatch, capsys):
+    # a rounded sine visits the four codes unequally; each count is checked
+    n = np.arange(post.SINE_RECORD)
+    level = np.round(1.5 + 1.49 * np.sin(2 * np.pi * post.SINE_TONE_BIN * n / post.SINE_RECORD)).astype(int)
+    codes = [0] * 44 + [int(c) for c in level]
+    write_record(tmp_path, codes, done_at=40)
+    assert run(monkeypatch, tmp_path, "loop_sine") == 0
+    out = capsys.readouterr().out
+    expected = [int(np.count_nonzero(level == code)) for code in range(4)]
+    assert len(set(expected)) > 1
+    for code in range(4):
+        assert f"code{code}_count = {expected[code]}" in out
