@@ -78,7 +78,7 @@ xru ru_top vcm vss mekloop_runit
 vr2 r2_top vcm dc 0.1
 xr2t r2_top vcm vss mekloop_int2_resistor
 vcb cb_top vcm dc 0 ac 0
-xcb cb_top vcm b0 b1 b2 b3 vdd vss mekloop_capbank cnom=1.5625p
+xcb cb_top vcm b0 b1 b2 b3 vdd vss mekloop_capbank
 
 * loop breaks at the OTA outputs
 * A series voltage source and a shunt current source per output, both zero
