@@ -361,6 +361,11 @@ def histogram(values):
     return [int(np.count_nonzero(np.isclose(values, level))) for level in LEVELS]
 
 
+def mean_sqnr_db(values):
+    """SQNR of the noise power averaged over several records of equal signal."""
+    return -10 * math.log10(np.mean([10 ** (-value / 10) for value in values]))
+
+
 def design_report(samples):
     coef1, coef2 = coefficients(R1, C1, R2, C2, RZ)
     rolloff = rolloff_clocks(RZ, CF)
@@ -369,25 +374,23 @@ def design_report(samples):
     print(f"rolloff_fs = {1 / (2 * math.pi * rolloff):.3f}")
     print(f"dac_unit_delay_ts = {unit_delay():.3f}")
     amplitude = 10 ** (DESIGN_DBFS / 20)
-    worst = math.inf
+    retimed = math.inf
     for delay in DELAYS:
         row = []
         for error in RC_ERRORS:
             a, b, c = ideal_filter(coef1 / (1 + error) ** 2, coef2 / (1 + error), rolloff)
-            sqnr = math.inf
+            values = []
             for tone in DESIGN_TONES:
                 pulse, drive = state_responses(a, b, c, delay, samples + 256, amplitude, tone, samples)
                 levels, _ = run_loop(pulse, drive)
-                sqnr = min(sqnr, sqndr_db(levels[256:], tone, samples // (2 * OSR)))
-            row.append(sqnr)
-        worst = min(worst, min(row))
+                values.append(sqndr_db(levels[256:], tone, samples // (2 * OSR)))
+            row.append(mean_sqnr_db(values))
+        if 0.5 <= delay <= 0.75:
+            retimed = min(retimed, min(row))
         print(f"ideal loop at {delay:.2f} Ts, RC -5 / 0 / +5 %: " + " / ".join(f"{x:.1f}" for x in row) + " dB")
-    print(f"ideal_sqnr_db = {worst:.2f}")
 
-
-def mean_sqnr_db(values):
-    """SQNR of the noise power averaged over several records of equal signal."""
-    return -10 * math.log10(np.mean([10 ** (-value / 10) for value in values]))
+    # the retimed half clock plus up to a quarter clock in the DAC units and integrators
+    print(f"ideal_sqnr_retimed_db = {retimed:.2f}")
 
 
 def measured_report(folder, record):
