@@ -114,14 +114,22 @@ def test_measured_filter_matches_the_state_space_loop():
     h1, h2 = leaky_loop(frequency)
     model = loop_design.MeasuredFilter(frequency, h1 * h2, delay=0.6)
     a, b, c = loop_design.ideal_filter(0.4, 1.0, 0.2, leak=1e-3)
-    reference, reference_drive = loop_design.state_responses(a, b, c, 0.6, 2048, AMPLITUDE, 11, 2048)
-    pulse, drive = model.responses(2048, AMPLITUDE, 11, 2048)
+    # 256 clocks to settle, then a coherent 8192-clock record
+    reference, reference_drive = loop_design.state_responses(a, b, c, 0.6, 8448, AMPLITUDE, 11, 8192)
+    pulse, drive = model.responses(8448, AMPLITUDE, 11, 8192)
     assert np.abs(pulse[:10] - reference[:10]).max() < 2e-3
     assert np.abs(pulse - reference).max() < 1e-4 * np.abs(reference).max()
     assert np.abs(drive - reference_drive).max() < 1e-4 * np.abs(reference_drive).max()
-    first = sqndr_db(loop_design.run_loop(reference, reference_drive)[0][256:], 11, 14)
-    second = sqndr_db(loop_design.run_loop(pulse, drive)[0][256:], 11, 14)
-    assert second == pytest.approx(first, abs=1.0)
+    # one record's SQNR moves by several dB with a change in the last digits of the
+    # filter, as the bitstream is chaotic: compare the noise averaged over four tones,
+    # as the design check does
+    first, second = [], []
+    for tone in (11, 17, 29, 37):
+        reference, reference_drive = loop_design.state_responses(a, b, c, 0.6, 8448, AMPLITUDE, tone, 8192)
+        pulse, drive = model.responses(8448, AMPLITUDE, tone, 8192)
+        first.append(sqndr_db(loop_design.run_loop(reference, reference_drive)[0][256:], tone, 64))
+        second.append(sqndr_db(loop_design.run_loop(pulse, drive)[0][256:], tone, 64))
+    assert loop_design.mean_sqnr_db(second) == pytest.approx(loop_design.mean_sqnr_db(first), abs=1.0)
 
 
 def test_measured_filter_sees_a_late_dac():

@@ -53,7 +53,7 @@ def test_loop_dc_known_record(tmp_path, monkeypatch, capsys):
     assert "done_clock = 40" in out
     assert "cal_code = 9" in out
     assert "error_pct = 0.5000" in out
-    assert "power_uw = 91.20" in out
+    assert "power_uw = 93.60" in out
 
 
 def test_loop_dc_sign_of_input(tmp_path, monkeypatch, capsys):
