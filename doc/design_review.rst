@@ -24,15 +24,17 @@ First review
        time, an unshaped error worth about 20 dB of SQNR.
      - Kit flip-flops on the falling clock edge (``mekloop_quantizer``) hand the code to the
        DAC and the decoder, so the loop delay is Ts/2.
-     - ``quant_decision`` prints the decision time at 1 uV and 400 mV overdrive and counts code
-       changes away from a falling edge (row ``quant_decision``); ``sine_tt``.
+     - ``quant_decision`` prints the decision time 1 uV from a trip point located to 0.6 uV and
+       at 400 mV overdrive, and counts code changes away from a falling edge (row
+       ``quant_decision``, in ``signoff/quantizer.toml`` on the extracted netlist);
+       ``loop_retime``, ``sine_retime``; ``sine_tt``.
    * - F2
      - serious
      - c1 = 0.540, c2 = 1.405 were matched at one delay and lose 10 dB at small delays.
-     - c1 = 0.65, c2 = 0.90 from R1 C1 = Ts, R2 C2 = Ts/0.65 and Rz/R2 = 0.9 (nine of the ten
-       segments of a unit resistor).
+     - c1 = 0.40, c2 = 1.00 from R1 C1 = Ts, R2 C2 = 2.5 Ts and Rz = R2 (see R1 below; the
+       first landing's c1 = 0.65, c2 = 0.90 lost its margin at the delay as built).
      - ``make design`` (``model/loop_design.py``) computes c1 and c2 from the component values
-       and the ideal loop's SQNR at 0.03 Ts and 0.5 Ts; ``tests/test_loop_design.py``.
+       and the ideal loop's SQNR from 0.05 to 1.0 Ts; ``tests/test_loop_design.py``.
    * - F3
      - serious
      - A timer charged from VREFN never crosses VCM, so the search ends at code 0 or 15.
@@ -86,8 +88,10 @@ First review
    * - F11
      - minor
      - Integrator 2 swings to 1.8 VFS at Ts/2.
-     - OTA2's output stage is sized for 0.36 to 1.44 V.
-     - ``ota_loop`` prints the swing.
+     - OTA2's output stage holds 0.28 to 1.52 V at every corner, and integrator 2 must stay
+       inside it.
+     - ``ota_swing`` (rows ``ota2_swing_low``, ``ota2_swing_high``); ``y2_range_*`` in the
+       loop benches.
    * - F12
      - minor
      - A calibration at -20 C is 6.4% off at 105 C.
@@ -103,7 +107,8 @@ First review
      - minor
      - Eight ladder units would give no taps at VCM +-0.05 V.
      - Seven units and eight taps.
-     - ``quant_codes`` checks the six reference voltages of every code; LVS once drawn.
+     - ``quant_codes`` reads the six held gates of every code (row ``quant_refs``); LVS of the
+       drawn quantizer in ``signoff/quantizer.toml``.
    * - F15
      - moderate
      - "Integrator RC error" was ambiguous and OTA bandwidth would dominate it.
@@ -144,3 +149,142 @@ Second review
      - Fixed. The loop_sine tone is at bin 2 (12.5 kHz), so its third harmonic is at 37.5 kHz,
        in band.
      - ``loop_sine``
+
+Review of the first landing
+---------------------------
+
+The first transistor loop was read again, with the changed plan, and its findings R1 to R12 and
+the plan's own A1 to A6 are listed here the same way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 32 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - R1
+     - serious
+     - With c1 = 0.65 and c2 = 0.90 the ideal loop has a noise-transfer pole on the unit circle
+       at 0.85 Ts, where the first loop ran (54.9 dB).
+     - c1 = 0.40, c2 = 1.00. R2 = Rz = 250 kohm, five 1 um poly segments each, C2 one base bank
+       (1.5625 pF at code 6) next to OTA2's output, and a 100 fF lead capacitor across Rz whose
+       roll-off at 6.4 MHz the loop-design script carries.
+     - ``ota_loop`` at three corners writes both integrators' AC responses, and the script
+       predicts the loop from them over RC -5%, 0 and +5% (rows ``design_sqnr``,
+       ``ota2_pm_dm``, ``ota2_peaking``); ``sine_tt`` with the prediction beside it in the
+       README.
+   * - R2
+     - serious
+     - OTA2 was judged with 60 fF of load, against about 210 fF from the quantizer.
+     - ``ota_loop`` loads OTA2 with the quantizer itself, its clock held low, so the sampling
+       switches track and the hold capacitors and held gates load y2 as in the loop's track
+       phase. Kickback is in the loop benches only.
+     - ``ota_pm_dm``, ``ota2_pm_dm``, ``ota2_peaking``
+   * - R3
+     - serious
+     - A loop that limit-cycles with integrator 2 at both rails still read a good mean code.
+     - The loop benches print both integrators' single-ended extremes. ``ota_swing`` measures
+       OTA2's output range, and integrator 2 must stay inside 0.28 to 1.52 V. The in-band floor
+       of the sine record lies within 3 dB of the script's prediction, so no substitution run
+       was needed.
+     - ``ota2_swing_low``, ``ota2_swing_high``, ``y2_range_low``, ``y2_range_high``,
+       ``sine_y2_range_low``, ``sine_y2_range_high``
+   * - R4
+     - serious
+     - The timer compared with the bench's VCM, so a 1% VCM error moved integrator 1 by 4%.
+     - The timer compares with 3/4 of VREFP from four matched 30 kohm res_high_po units, which
+       conduct only while hold is high.
+     - ``cal`` at VCM 0.891 and 0.909 V with VREFP 1.26 and 1.14 V (row ``rc_residual_refs``)
+   * - R5
+     - serious
+     - rc_residual judged separate bank instances, so a miswired code line passed.
+     - The cal bench runs the whole modulator. After cal_done it stops the clock, ramps and
+       then holds integrator 1, and takes both integrators' RC products from their own
+       summing-node, input and output voltages.
+     - ``rc_residual``, ``rc_residual_mismatch``, ``rc_residual_code0``, ``rc_residual_refs``
+   * - R6
+     - serious
+     - A miswired reference matrix passed every quantizer row: the offset search clipped at its
+       window edge, ref_errors was judged by no row, and quant_codes probed the matrix outputs.
+     - A trip point outside the +-32 mV window prints no offset and a 32 mV threshold error.
+       quant_codes reads the held gates that each comparator sees. The quantizer is drawn and
+       its extracted netlist is simulated in every bench that holds it.
+     - ``comp_window``, ``comp_threshold``, ``quant_refs``; LVS in
+       ``signoff/quantizer.toml`` with the planted fault
+       ``tests/faults/quantizer_ladder_taps.patch`` (two ladder taps swapped at the matrix)
+   * - R7
+     - serious
+     - Devices copied with m shared one mismatch draw, and the kit's mismatch saw the area of
+       one copy.
+     - Matched devices are sized with w and nf, or written as separate instances. Every bank,
+       the timer's included, is built from one 65.1 fF unit plate, each plate its own instance.
+     - ``ota1_offset``, ``comp_offset_*``, ``rc_residual_mismatch``
+   * - R8
+     - serious
+     - The in-band SQNDR let the three tone bins take their share of the noise with them,
+       2.0 dB high for a flat floor in an 8-bin band.
+     - The tone's bins carry the mean floor of the in-band bins two away from the tone.
+     - ``tests/test_measure.py``, 400 synthetic records with a known floor at band_bin = 8
+   * - R9
+     - moderate
+     - Power credited the sinking references as negative.
+     - Power sums abs(V x I) of every source.
+     - ``tests/test_measure.py`` and ``tests/test_post.py`` with a sinking source; ``power``
+   * - R10
+     - moderate
+     - ``make demo`` printed its figures and exited with Error 1.
+     - ``mekloop/demo.py`` prints the input, mean code, error, bank code and power in plain
+       words, and exits 0 only when the loop converted.
+     - ``tests/test_demo.py``; ``make demo``
+   * - R11
+     - moderate
+     - The kit's standard-cell netlists carry no junction areas.
+     - Each cell output in the schematics has its drain junction capacitance as a wire load,
+       taken from the kit's cell layouts. The drawn quantizer's cells come from its extracted
+       netlist.
+     - The wire loads in ``spice/``, listed beside each cell
+   * - R12
+     - minor
+     - Untrue lines in the README, ``doc/failures.rst``, this table and ``signoff/pending``.
+     - The largest stable input is stated from the ideal loop, the rounding window as measured
+       near code 0 and code 15, the Miller fault as changing both OTAs, the poly model as
+       linear, F14 as the held gates and LVS, quant_decision at 1 uV from a trip point located
+       to 0.6 uV, and ota1_offset with the area it drew.
+     - The documents as committed
+   * - A1
+     - serious
+     - Integrator 2's passive network alone lagged 0.25 to 0.32 Ts, and without a lead
+       capacitor OTA2 kept only 19 to 25 degrees at the quantizer's load.
+     - As R1. R2 and Rz are 1 um poly, C2 hangs on the driven side, and the lead capacitor
+       Cf = 100 fF holds OTA2's feedback factor above a few MHz.
+     - As R1
+   * - A2
+     - serious
+     - c1 = 0.50 was checked at nominal RC only and fell to 67.5 dB at 0.9 Ts with RC 4.7% low.
+     - c1 = 0.40, c2 = 1.00, and every coefficient check sweeps the RC error.
+     - ``make design`` prints the ideal loop from 0.05 to 1.0 Ts at RC -5%, 0 and +5%, and its
+       worst over the retimed delays of 0.5 to 0.75 Ts; ``design_sqnr``
+   * - A3
+     - serious
+     - With c1 = 0.50 integrator 2 swung past OTA2's range.
+     - c1 = 0.40 and OTA2's range measured at every corner.
+     - As R3
+   * - A4
+     - serious
+     - The DAC unit's mismatch is 0.059% with the kit's coefficient, not 0.035%.
+     - The model owns row 1 with three fixed-seed unit sets a corner.
+     - ``sndr``, ``sndr_stretch`` (pending, with the model)
+   * - A5
+     - serious
+     - A faster OTA2 would put the total past the 150 uW stretch.
+     - OTA2 runs at half of OTA1's current (scale 1), because the lighter network of R1 needs
+       no more. The references are counted as abs(V x I).
+     - ``power``, ``power_stretch``
+   * - A6
+     - moderate
+     - Banks with unequal plate sizes left C2 and C1 off the timer's ratio by up to 1.3%.
+     - Every bank, the timer's three base banks included, is a count of one unit plate.
+     - ``rc_residual`` at three corners, ``rc_residual_mismatch``

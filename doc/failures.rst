@@ -192,6 +192,47 @@ Loop
        ngspice, so the poly resistors are not it.
      - ``loop_sine``, tt: attempt 1 as committed (52.4 dB, and 54.9 dB in the CI run with
        the quantizer's final sizes), attempt 2 with C2 changed
+   * - (continued) Attempt 3 moved to c1 = 0.40, c2 = 1.00, which the ideal loop holds above
+       72 dB from 0.05 to 1.0 Ts over RC +-5%.
+     - As above.
+     - R2 = Rz = 250 kohm in 1 um poly, C2 next to OTA2's output, a 100 fF lead capacitor
+       across Rz, OTA2 judged with the quantizer as load. The sine record then read 77.96 dB
+       against 78.1 dB predicted from the measured integrator responses, with codes 137, 375,
+       375 and 137, so no floor above the prediction was left to trace.
+     - ``loop_sine``, tt, with the schematic quantizer
+   * - With no capacitor across Rz, OTA2 kept 19 to 25 degrees of phase margin and a 10 dB
+       peak with the quantizer's 210 fF a side as load, at 16 to 64 uA.
+     - Rz and the summing node's capacitance (poly, gates, switches) form a pole inside OTA2's
+       loop, and its feedback factor falls to about 0.13 at 6 MHz.
+     - A lead capacitor across Rz. 125 fF gave more margin but lost 2 to 4 dB of the predicted
+       loop at ss_cold, where Rz Cf is 22% longer, so Cf = 100 fF (roll-off at 6.4 MHz), which
+       the loop-design script carries.
+     - ``ota_loop`` at tt, ss_cold and ff_hot, rows ``ota2_pm_dm``, ``design_sqnr``
+   * - ``ota_loop`` took minutes per corner, each operating point about 2300 iterations.
+     - Both open-loop integrators start far from their DC point, so ngspice fell back to gmin
+       stepping.
+     - Node sets at 0.9 V on the OTA outputs and the networks' outputs, and itl1 = 500,
+       because plain Newton still needs about 107 iterations at ff_hot.
+     - ``ota_loop``, ff_hot
+   * - With 0.4 V DC in, integrator 2 left OTA2's range for the first clocks after reset
+       (2.6 VFS at tt, where the ideal loop reaches 2 VFS).
+     - The loop leaves reset at cal_done with both integrators empty, and its first codes
+       overshoot for about ten clocks.
+     - Accepted as the start-up transient. The rows ``y2_range_low`` and ``y2_range_high`` are
+       judged from clock 52, and the first eight clocks of the window are printed apart.
+     - ``loop_dc``, tt, vin = 0.40
+   * - Integrator 2 crossed the first stated OTA2 range of 0.36 to 1.44 V in the loop.
+     - That range was the plan's estimate, not a measurement, and the loop at -3 dBFS and at
+       the DC extremes uses more.
+     - ``ota_swing`` measures OTA2's output range at every corner (0.228 to 1.573 V), and the
+       loop rows hold integrator 2 inside 0.28 to 1.52 V.
+     - ``ota_swing``; ``loop_dc`` at three corners
+   * - With looser time steps (xtrtol 3 or 2, with xmu damping or gear) one kit flip-flop
+       followed its D input while its clock was low, once or twice in a run, and the mean code
+       moved by up to 0.5% FS.
+     - Long steps across a clock edge with device bypass on.
+     - trtol stays at 1 in the loop benches; ``retime_errors`` counts any such clock.
+     - ``loop_dc``, tt, scratch copies with xtrtol 2 and 3
 
 Quantizer
 ---------

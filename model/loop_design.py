@@ -43,6 +43,10 @@ CF = 100e-15
 # rising edge.
 LOOP_DELAY = 0.5 + 0.5e-9 / TS
 
+# integrator 2's range in the loop, 0.28 to 1.52 V single-ended around VCM
+# (rows y2_range_low and y2_range_high), as a differential peak in VFS
+Y2_LIMIT_VFS = 2 * (1.52 - 0.9) / 0.6
+
 # figures of the design check
 # Each SQNR from measured responses averages the noise of four tones, because
 # one 8192-clock record scatters by about 1.5 dB with the tone.
@@ -51,6 +55,7 @@ DESIGN_TONES = (11, 17, 29, 37)
 DESIGN_DBFS = -3.0
 RC_ERRORS = (-0.05, 0.0, 0.05)
 DELAYS = (0.05, 0.5, 0.63, 0.75, 0.9, 1.0)
+STABLE_DELAYS = (0.63, 0.75)
 
 # the transistor record of benches/loop_sine.sp
 RECORD_SAMPLES = 1024
@@ -77,14 +82,15 @@ def unit_delay(r=UNIT_R, segments=UNIT_SEGMENTS):
     return r * capacitance / 6 / TS
 
 
-def simulate(coef1, coef2, delay, samples, amplitude, tone_bin, k=K_DIRECT, settle=256, dc=0.0):
+def simulate(coef1, coef2, delay, samples, amplitude, tone_bin, k=K_DIRECT, settle=256, dc=0.0, peak=False):
     """Exact continuous-time run of the ideal loop, in units of VFS.
 
     Integrator 1 integrates (u - v)/Ts, integrator 2 integrates c1 times that, and
     the quantizer sees x2 + c2 x1. Both are exact for piecewise-constant v and a
     sine u. The quantizer compares at each clock against thresholds shifted by
     k times the level on the DAC, and the new level reaches the DAC `delay` clocks
-    later. Time is in clocks.
+    later. Time is in clocks. With `peak`, the largest quantizer input after the
+    settling clocks is returned too.
     """
     if not 0 < delay <= 1:
         raise ValueError("delay must lie in (0, 1] clocks")
@@ -108,21 +114,45 @@ def simulate(coef1, coef2, delay, samples, amplitude, tone_bin, k=K_DIRECT, sett
     x1 = x2 = 0.0
     v = 0.0
     out = np.empty(samples + settle)
+    largest = 0.0
     for n in range(samples + settle):
         t = n - settle
         y = x2 + coef2 * x1
+        if n >= settle:
+            largest = max(largest, abs(y))
         code = int(np.searchsorted(THRESHOLDS + k * v, y))
         new = LEVELS[code]
         out[n] = new
         x1, x2 = advance(x1, x2, v, t, t + delay)
         v = new
         x1, x2 = advance(x1, x2, v, t + delay, t + 1)
+    if peak:
+        return out[settle:], largest
     return out[settle:]
 
 
 def ideal_sqnr(coef1, coef2, delay, samples=8192, dbfs=-3.0, tone_bin=11):
     values = simulate(coef1, coef2, delay, samples, 10 ** (dbfs / 20), tone_bin)
     return sqndr_db(values, tone_bin, samples // (2 * OSR))
+
+
+def largest_input(coef1, coef2, delay, sine, limit=Y2_LIMIT_VFS, samples=4096, step=0.01):
+    """Largest DC level or sine amplitude, in VFS, that keeps the quantizer input within `limit`.
+
+    Amplitudes are tried upward from 0.5 VFS, and the last one below the first that
+    crosses the limit is returned, because past the edge the loop's states grow
+    without bound and a bisection could land on a lucky record.
+    """
+    amplitude = 0.5
+    while amplitude < 1.0:
+        if sine:
+            _, largest = simulate(coef1, coef2, delay, samples, amplitude, 5, peak=True)
+        else:
+            _, largest = simulate(coef1, coef2, delay, samples, 0.0, 5, dc=amplitude, peak=True)
+        if largest > limit:
+            return amplitude - step
+        amplitude = round(amplitude + step, 6)
+    return amplitude
 
 
 # Loop from its sampled responses
@@ -391,6 +421,15 @@ def design_report(samples):
 
     # the retimed half clock plus up to a quarter clock in the DAC units and integrators
     print(f"ideal_sqnr_retimed_db = {retimed:.2f}")
+
+    dc_input = sine_input = math.inf
+    for delay in STABLE_DELAYS:
+        for error in RC_ERRORS:
+            coef = (coef1 / (1 + error) ** 2, coef2 / (1 + error), delay)
+            dc_input = min(dc_input, largest_input(*coef, sine=False))
+            sine_input = min(sine_input, largest_input(*coef, sine=True))
+    print(f"largest_dc_input_vfs = {dc_input:.2f}")
+    print(f"largest_sine_input_dbfs = {20 * math.log10(sine_input):.1f}")
 
 
 def measured_report(folder, record):

@@ -261,3 +261,22 @@ def test_measured_report_averages_the_tones(tmp_path, monkeypatch, capsys):
 
 def test_measured_report_fails_without_responses(tmp_path):
     assert loop_design.main(["--measured", str(tmp_path)]) == 1
+
+
+def test_largest_input_grows_with_the_limit():
+    low = loop_design.largest_input(0.4, 1.0, 0.63, sine=False, limit=1.5, samples=1024)
+    high = loop_design.largest_input(0.4, 1.0, 0.63, sine=False, limit=2.5, samples=1024)
+    assert 0.5 <= low < high < 1.0
+
+
+def test_largest_input_below_the_first_amplitude():
+    _, largest = loop_design.simulate(0.4, 1.0, 0.63, 1024, 0.0, 5, dc=0.5, peak=True)
+    assert 0.5 < largest
+    value = loop_design.largest_input(0.4, 1.0, 0.63, sine=False, limit=largest * 0.9, samples=1024)
+    assert value == pytest.approx(0.49)
+
+
+def test_peak_of_the_idle_loop():
+    values, largest = loop_design.simulate(0.4, 1.0, 0.5, 1024, 0.0, 5, peak=True)
+    assert values.size == 1024
+    assert 0.1 < largest < 1.5
