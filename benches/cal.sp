@@ -87,6 +87,8 @@ cdone cal_done 0 10f
 + v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.y2p) v(xdut.y2n)
 
 .control
+* one thread a run, because threads cost a loop run 50% more CPU for 20% less time
+set num_threads=1
 set xtrtol=3
 
 * 300 time points a clock for the window means, at most 10 ns a step

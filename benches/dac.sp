@@ -22,6 +22,8 @@ vsp sump 0 0.9
 vsn sumn 0 0.9
 
 .control
+* one thread a run, because threads cost a loop run 50% more CPU for 20% less time
+set num_threads=1
 op
 alter vcode dc = 1.8
 op

@@ -16,6 +16,8 @@ rinn inn_s inn 50
 .tran 39.0625n 167.1u
 
 .control
+* one thread a run, because threads cost a loop run 50% more CPU for 20% less time
+set num_threads=1
 save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 

@@ -101,6 +101,8 @@ iz2n 0 o2n dc 0 ac 0
 .nodeset v(n1p)=0.9 v(n1n)=0.9 v(n2p)=0.9 v(n2n)=0.9
 
 .control
+* one thread a run, because threads cost a loop run 50% more CPU for 20% less time
+set num_threads=1
 save i(vdd1) i(vdd2) v(o1p) v(o1n) v(n1p) v(n1n) v(sump1) v(sumn1) i(vz1p) i(vz1n) v(vcm1) v(xota1.vs)
 save v(o2p) v(o2n) v(n2p) v(n2n) v(sump2) v(sumn2) i(vz2p) i(vz2n) v(vcm2) v(xota2.vs)
 save v(inp) v(inn) i(vru) i(vr2) i(vcb)

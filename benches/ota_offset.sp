@@ -36,6 +36,8 @@ xr2p outp vcm vss mekloop_int2_resistor
 xr2n outn vcm vss mekloop_int2_resistor
 
 .control
+* one thread a run, because threads cost a loop run 50% more CPU for 20% less time
+set num_threads=1
 save v(sump) v(sumn) v(outp) v(outn)
 op
 let offset = (v(sump) - v(sumn)) * 1e3

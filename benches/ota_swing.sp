@@ -28,6 +28,8 @@ cqn outn vss 210f
 .options itl1=500
 
 .control
+* one thread a run, because threads cost a loop run 50% more CPU for 20% less time
+set num_threads=1
 save v(outp) v(outn) v(sump) v(sumn)
 
 * the output range where the gain stays within 6 dB of balance

@@ -46,6 +46,8 @@ rfqh fqh xq.qh 200
 .tran 0.5n 1418.25n 0 0.5n
 
 .control
+* one thread a run, because threads cost a loop run 50% more CPU for 20% less time
+set num_threads=1
 run
 let vsup = v(vdd)[0]
 let vmid = vsup / 2

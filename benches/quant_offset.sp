@@ -57,6 +57,8 @@ cl2 d2 0 20f
 .save v(vdd) v(d0) v(d1) v(d2) v(xq.ql) v(xq.qm) v(xq.qh)
 
 .control
+* one thread a run, because threads cost a loop run 50% more CPU for 20% less time
+set num_threads=1
 let ts = 156.25n
 let tstop0 = 10n + ts / 2 - 0.2n
 

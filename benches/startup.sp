@@ -54,6 +54,8 @@ cd1 d1 vss 20f
 cd2 d2 vss 20f
 
 .control
+* one thread a run, because threads cost a loop run 50% more CPU for 20% less time
+set num_threads=1
 save v(o1p) v(o1n) v(o2p) v(o2n) v(vcm) v(vbp)
 tran 2n 8u
 
