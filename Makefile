@@ -50,12 +50,14 @@ tables:
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI;
 # both runs go on after a miss, and the target fails if either missed
 CROSSINGS := ss_hot_lowv,ff_cold_highv,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc
-CROSSING_BLOCKS := ota_loop startup dac cal quant_codes quant_decision
+CROSSING_BLOCKS := ota_loop startup dac cal quant_codes
 crossings: rtl layout
 	mkdir -p build/crossings
 	status=0; \
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BLOCKS) --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings/blocks > build/crossings/blocks.log 2>&1 || status=1; \
+	$(SIGNOFF) sim benches/crossings_quantizer.toml quant_decision --corner $(CROSSINGS) \
+		--out build/crossings/quantizer > build/crossings/quantizer.log 2>&1 || status=1; \
 	$(SIGNOFF) sim benches/crossings.toml loop_dc --corner $(CROSSINGS) --at vin=0.40 --samples 0 \
 		--out build/crossings/loop > build/crossings/loop.log 2>&1 || status=1; \
-	cat build/crossings/blocks.log build/crossings/loop.log; exit $$status
+	cat build/crossings/blocks.log build/crossings/quantizer.log build/crossings/loop.log; exit $$status
