@@ -37,7 +37,7 @@ vhold hold 0 0
 
 * integrator 1
 xnet1 inp inn sump1 sumn1 n1p n1n b0 b1 b2 b3 hold vdd vss mekloop_int1_network
-xota1 sumn1 sump1 o1p o1n vcm1 vbp vdd1 vss mekloop_ota scale=2
+xota1 sumn1 sump1 o1p o1n vcm1 vbp hold vdd1 vss mekloop_ota scale=2
 xdac1p dac sump1 vss mekloop_runit
 xdac2p dac sump1 vss mekloop_runit
 xdac3p dac sump1 vss mekloop_runit
@@ -54,7 +54,7 @@ xr2n n1n vcm vss mekloop_int2_resistor
 
 * integrator 2
 xnet2 inp inn sump2 sumn2 n2p n2n b0 b1 b2 b3 hold vdd vss mekloop_int2_network
-xota2 sumn2 sump2 o2p o2n vcm2 vbp vdd2 vss mekloop_ota scale=1
+xota2 sumn2 sump2 o2p o2n vcm2 vbp hold vdd2 vss mekloop_ota scale=1
 
 * load of integrator 2: the quantizer itself
 * The clock is held low, so the sampling switches track and the hold

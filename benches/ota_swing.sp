@@ -8,6 +8,7 @@ ib vdd ibias dc 5u
 xbias ibias vbp vdd vss mekloop_bias
 vvcm vcm_src 0 0.9
 rvcm vcm_src vcm 50
+vhold hold 0 0
 
 * OTA2 with R2-sized resistors, which load it as Rz does at the clock rate
 * The differential input is swept from its own pair of sources.
@@ -17,7 +18,7 @@ xrap sp sump vss mekloop_int2_resistor
 xran sn sumn vss mekloop_int2_resistor
 xrbp outp sump vss mekloop_int2_resistor
 xrbn outn sumn vss mekloop_int2_resistor
-xota sumn sump outp outn vcm vbp vdd vss mekloop_ota scale=1
+xota sumn sump outp outn vcm vbp hold vdd vss mekloop_ota scale=1
 
 * quantizer input, as a capacitance: it does not load the 1 kHz gain
 cqp outp vss 210f

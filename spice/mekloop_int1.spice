@@ -39,5 +39,5 @@ xnet inp inn sump sumn outp outn b0 b1 b2 b3 hold vdd vss mekloop_int1_network
 
 * OTA1
 * The bank from outp returns to the inverting input, so inp drives outp down.
-xota sumn sump outp outn vcm vbp vdd vss mekloop_ota scale=2
+xota sumn sump outp outn vcm vbp hold vdd vss mekloop_ota scale=2
 .ends mekloop_int1

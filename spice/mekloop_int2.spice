@@ -67,5 +67,5 @@ cwhb holdb vss 1f
 xnet inp inn sump sumn outp outn b0 b1 b2 b3 hold vdd vss mekloop_int2_network
 
 * OTA2, half of OTA1
-xota sumn sump outp outn vcm vbp vdd vss mekloop_ota scale=1
+xota sumn sump outp outn vcm vbp hold vdd vss mekloop_ota scale=1
 .ends mekloop_int2

@@ -1,5 +1,5 @@
 * mekloop_ota: Miller two-stage fully differential OTA with resistive CMFB sensing
-.subckt mekloop_ota inp inn outp outn vcm vbp vdd vss scale=1
+.subckt mekloop_ota inp inn outp outn vcm vbp hold vdd vss scale=1
 
 * Each device is count x scale fingers of one unit width (scale 1 for OTA2
 * at 16 uA, 2 for OTA1 at 32 uA), so every mirror keeps the finger width of
@@ -17,14 +17,24 @@
 * across xm0).
 xm1p xp inp tail tail sky130_fd_pr__pfet_01v8_lvt w={15 * scale} l=1 nf={scale} ad={4.35 * scale} as={4.35 * scale} pd={30.58 * scale} ps={30.58 * scale}
 xm1n xn inn tail tail sky130_fd_pr__pfet_01v8_lvt w={15 * scale} l=1 nf={scale} ad={4.35 * scale} as={4.35 * scale} pd={30.58 * scale} ps={30.58 * scale}
-* Two small devices on vcm take about an eighth of the tail at balance. With
-* hold high the loop had a second DC state (outputs near 1.4 V, the pair cut
-* off, xp and xn at ground). There they take the whole tail, pull xp and xn
-* up and bring the outputs back down.
+* Two small devices on vcm take about an eighth of the tail at balance, and
+* the whole tail once the inputs rise well above vcm.
 xm2p xp vcm tail tail sky130_fd_pr__pfet_01v8_lvt w={4 * scale} l=2 nf={scale} ad={1.16 * scale} as={1.16 * scale} pd={8.58 * scale} ps={8.58 * scale}
 xm2n xn vcm tail tail sky130_fd_pr__pfet_01v8_lvt w={4 * scale} l=2 nf={scale} ad={1.16 * scale} as={1.16 * scale} pd={8.58 * scale} ps={8.58 * scale}
 * gm/ID 16, L 2 um, for a low saturation voltage, four 1 uA units
 xm0 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * 4 * scale} l=2 nf={4 * scale} ad={4.06 * 4 * scale} as={4.06 * 4 * scale} pd={28.58 * 4 * scale} ps={28.58 * 4 * scale}
+
+* tail path under hold
+* With hold high the OTA is a unity-gain follower, so its input common mode
+* is its output's, and a rising output starves the tail: at ss_cold with VCM
+* at 0.909 V xm2 needed 0.76 V, left xm0 in triode and let the outputs rest
+* near 1.68 V. Under hold these devices sit on vcm: at ss_cold the tail then
+* stays at 1.42 V, and below 1.6 V with the inputs pulled to 1.57 V, so xm0
+* keeps its current. Otherwise their gate is at vdd.
+xm13p xp rescue tail tail sky130_fd_pr__pfet_01v8_lvt w={3 * scale} l=0.35 nf={scale} ad={0.87 * scale} as={0.87 * scale} pd={6.58 * scale} ps={6.58 * scale}
+xm13n xn rescue tail tail sky130_fd_pr__pfet_01v8_lvt w={3 * scale} l=0.35 nf={scale} ad={0.87 * scale} as={0.87 * scale} pd={6.58 * scale} ps={6.58 * scale}
+xm14 rescue hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm15 rescue hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * first-stage loads
 * Three quarters of each side's current flows in a fixed load, gm/ID 12 at
@@ -89,4 +99,5 @@ cwxn xn vss 3f
 cwop outp vss 10f
 cwon outn vss 10f
 cwvs vs vss 3f
+cwrs rescue vss 2f
 .ends mekloop_ota
