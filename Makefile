@@ -50,7 +50,7 @@ tables:
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI;
 # both runs go on after a miss, and the target fails if either missed
 CROSSINGS := ss_hot_lowv,ff_cold_highv,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc
-CROSSING_BLOCKS := ota_loop startup dac cal quant_codes
+CROSSING_BLOCKS := ota_loop hold_cm startup dac cal quant_codes
 crossings: rtl layout
 	mkdir -p build/crossings
 	status=0; \

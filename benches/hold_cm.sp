@@ -79,6 +79,8 @@ xkd2p o2p downg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.
 xkd2n o2n downg vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 .control
+* one thread a run, because threads cost a loop run 50% more CPU for 20% less time
+set num_threads=1
 save v(o1p) v(o1n) v(o2p) v(o2n) v(vcm)
 tran 2n 5u
 

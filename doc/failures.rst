@@ -48,6 +48,21 @@ OTA and integrators
      - Two small vcm-gated devices (W = 4 um, L = 2 um) on the tail. W = 2 um was not enough
        at ss_cold.
      - ``ota_offset``, ss_cold and two of 8 samples at tt
+   * - The same state came back at ss_cold with VCM 0.909 V and VREFP 1.14 V: with hold high,
+       integrator 2's output common mode drifted over about 20 clocks to 1.68 V, and cal read
+       its R2 C2 at -9.78%. ``hold_cm`` on that circuit found OTA1 582 mV and OTA2 794 mV
+       above VCM.
+     - Under hold each OTA is a unity-gain follower, so its input common mode is its output's.
+       A rising output lifts the lvt pair's tail until xm0 is in triode (tail at 1.669 V,
+       40 mV across xm0). The vcm-gated devices of the fix above then need 0.76 V and cannot
+       carry the tail, and the CMFB cannot lift xp and xn without tail current.
+     - Two lvt devices from the tail to xp and xn, gated to vcm under hold and to vdd
+       otherwise, hold the tail near 1.42 V at ss_cold whatever the outputs do. A clamp of
+       the outputs to VCM was tried first and dropped, because against the 130 kohm hold
+       switches the OTA saturated and drew about 220 uA through the VCM line. The new row
+       ``hold_cm`` kicks every output to either rail under hold and must find the common
+       mode back within 10 mV of VCM (3.33 mV at worst).
+     - ``cal``, ss_cold, ref_skew = 1; ``hold_cm``, ss_cold, ref_skew = 1, before and after
    * - OTA1 gain 58.2 dB at ff_hot and GBW down to 17 MHz after the previous fix.
      - Driver length and the common-mode sense load.
      - Driver L = 1 um, 2 Mohm common-mode sense per side, Cc = 0.19 pF per scale.
