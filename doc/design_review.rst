@@ -196,8 +196,11 @@ the plan's own A1 to A6 are listed here the same way.
      - serious
      - The timer compared with the bench's VCM, so a 1% VCM error moved integrator 1 by 4%.
      - The timer compares with 3/4 of VREFP from four matched 30 kohm res_high_po units, which
-       conduct only while hold is high.
-     - ``cal`` at VCM 0.891 and 0.909 V with VREFP 1.26 and 1.14 V (row ``rc_residual_refs``)
+       conduct only while hold is high. The new row found a second DC state of both OTAs under
+       hold at ss_cold with VCM 0.909 V, mended in ``mekloop_ota`` and guarded by ``hold_cm``
+       (see ``doc/failures.rst``).
+     - ``cal`` at VCM 0.891 and 0.909 V with VREFP 1.26 and 1.14 V (row ``rc_residual_refs``);
+       ``hold_cm``
    * - R5
      - serious
      - rc_residual judged separate bank instances, so a miswired code line passed.
