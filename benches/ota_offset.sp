@@ -13,10 +13,14 @@ vin in_src 0 0.9
 rinp in_src inp 50
 rinn in_src inn 50
 
-* hold high, bank code 6
-* The reset switches close OTA1's loop at DC, so the sum nodes sit apart by
-* the offset itself.
-vhold hold 0 {vdd}
+* running, bank code 6
+* A DAC unit from each output to its summing node closes OTA1's loop at DC,
+* so the sum nodes sit apart by the offset itself at a common mode near VCM.
+* The reset switches would do it too, but under hold the OTA is a follower
+* and its hold-state devices share the tail.
+vhold hold 0 0
+xfbp outp sump vss mekloop_runit
+xfbn outn sumn vss mekloop_runit
 vb0 b0 0 0
 vb1 b1 0 {vdd}
 vb2 b2 0 {vdd}

@@ -63,6 +63,14 @@ OTA and integrators
        ``hold_cm`` kicks every output to either rail under hold and must find the common
        mode back within 10 mV of VCM (3.33 mV at worst).
      - ``cal``, ss_cold, ref_skew = 1; ``hold_cm``, ss_cold, ref_skew = 1, before and after
+   * - After that fix ``ota_offset`` read OTA1's offset at 85 mV sigma.
+     - The bench closed OTA1's loop through the hold switches, so it measured the OTA under
+       hold, where the new devices share the tail. With the network held and the OTA running,
+       one of 8 samples at ss_cold fell into the follower's second state instead.
+     - The bench runs with hold low and closes the loop through one DAC unit from each output
+       to its summing node, which keeps the inputs near VCM as in the loop: sigma 2.3 mV at
+       every corner.
+     - ``ota_offset``, tt, ss_cold and ff_hot, 8 samples
    * - OTA1 gain 58.2 dB at ff_hot and GBW down to 17 MHz after the previous fix.
      - Driver length and the common-mode sense load.
      - Driver L = 1 um, 2 Mohm common-mode sense per side, Cc = 0.19 pF per scale.
