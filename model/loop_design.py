@@ -331,7 +331,7 @@ class MeasuredFilter:
     in the middle of it.
     """
 
-    def __init__(self, frequency, loop, delay=LOOP_DELAY, points=2 ** 22, lengths=(2 ** 18, 2 ** 19)):
+    def __init__(self, frequency, loop, delay=LOOP_DELAY, points=2 ** 22, lengths=(2 ** 18, 2 ** 19, 2 ** 20)):
         for length in lengths:
             substeps = points // length
             step = TS / substeps

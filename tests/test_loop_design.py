@@ -280,3 +280,15 @@ def test_peak_of_the_idle_loop():
     values, largest = loop_design.simulate(0.4, 1.0, 0.5, 1024, 0.0, 5, peak=True)
     assert values.size == 1024
     assert 0.1 < largest < 1.5
+
+
+def test_measured_filter_takes_a_longer_fft_for_a_slow_tail():
+    frequency = np.logspace(0, 9, 901)
+    h1, h2 = leaky_loop(frequency, leak=1e-4)
+    with pytest.raises(MeasurementError):
+        loop_design.MeasuredFilter(frequency, h1 * h2, delay=0.6, points=2 ** 18, lengths=(2 ** 14,))
+    pulse = loop_design.MeasuredFilter(frequency, h1 * h2, delay=0.6, points=2 ** 18, lengths=(2 ** 14, 2 ** 18)).pulse
+    a, b, c = loop_design.ideal_filter(0.4, 1.0, 0.2, leak=1e-4)
+    reference, _ = loop_design.state_responses(a, b, c, 0.6, 64, AMPLITUDE, 11, 2048)
+    assert pulse.size == 2 ** 18
+    assert np.abs(pulse[2:64] - reference[2:64]).max() < 1e-2 * np.abs(reference).max()
