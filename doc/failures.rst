@@ -252,10 +252,33 @@ Loop
      - ``ota_swing``; ``loop_dc`` at three corners
    * - With looser time steps (xtrtol 3 or 2, with xmu damping or gear) one kit flip-flop
        followed its D input while its clock was low, once or twice in a run, and the mean code
-       moved by up to 0.5% FS.
-     - Long steps across a clock edge with device bypass on.
-     - trtol stays at 1 in the loop benches; ``retime_errors`` counts any such clock.
-     - ``loop_dc``, tt, scratch copies with xtrtol 2 and 3
+       moved by up to 0.5% FS. Without device bypass, xtrtol 3 still gave one such clock at
+       tt (vin = 0.013, error 0.62% FS) and one at ss_cold (vin = -0.41), and took 11 minutes
+       a run against 12.6 with trtol 1 and bypass.
+     - Long steps across the flip-flops' clock edges, with or without bypass.
+     - trtol stays at 1 in the loop benches; ``retime_errors`` counts any such clock. Gear
+       integration at trtol 1 saved 5% on a 40-clock run, within the spread of a busy
+       machine, so the loop benches keep the trapezoidal rule.
+     - ``loop_dc``, tt, scratch copies with xtrtol 2 and 3; ``loop_dc`` at tt, ss_cold and
+       ff_hot with xtrtol 3 and bypass off (4 of 9 runs finished before it was stopped);
+       a 40-clock copy of ``loop_dc`` at tt with gear
+   * - ngspice spread each loop run over two threads: 209 s of CPU for 111 s on a 40-clock
+       run, against 136 s on one thread.
+     - ngspice's default thread count for device loads.
+     - ``set num_threads=1`` in every bench, and one thread for numpy in ``.ci/run``.
+     - 40-clock copy of ``loop_dc`` at tt, both ways
+   * - Every ``loop_dc`` run of a CI run and of ``make crossings`` stopped at its 20-minute
+       limit.
+     - Both were started at once, 14 simulations on 8 cores.
+     - A run takes 10 to 13 minutes on a busy machine, so the limit is now 30 minutes, and
+       the whole CI runs alone.
+     - ``.ci/run`` and ``make crossings`` of 2026-12-21
+   * - ``ota_loop``'s loop prediction failed at fast devices with high R and C at 105 C: the
+       pulse response had not died out within the FFT.
+     - There the passives at the bench's code 6 are 42% above the target, and both OTAs have
+       their highest gain, so the loop filter's slowest pole lies near 120 Hz.
+     - The FFT doubles once more, to 2^20 clocks, when the tail needs it.
+     - ``make crossings``, ``ota_loop`` at ff_hot_highrc
 
 Quantizer
 ---------
