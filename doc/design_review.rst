@@ -128,16 +128,17 @@ Second review
      - Covered by
    * - S1
      - DC tracking is judged without mismatch, so OTA1's random offset is never counted.
-     - Still open and listed. OTA1's input offset measures 9.65 mV at 3 sigma (8 samples)
-       against 1.2 mV, because the kit's pfet_01v8_lvt matches to 10.9 mV um. An NMOS pair or
-       chopping is needed.
+     - Still open and listed. OTA1's input offset measures 7.19 mV at 3 sigma (8 samples,
+       sigma 2.3 mV at each corner) against 1.2 mV, with the pair drawn with w and nf so the
+       kit's mismatch sees its whole 30 um2. Chopping or a start-up offset trim is needed.
      - ``ota_offset`` (row ``ota1_offset``)
    * - S2
      - The DAC units' distributed capacitance adds loop delay that a lumped resistor hides.
      - Already handled. Every unit resistor is simulated as ten segments, each with the kit's
        poly-to-substrate capacitance at its ends, in every loop bench. The ideal loop with the
-       units' 0.126 Ts added still gives 82.0 dB. The loop as built has more delay than that
-       from integrator 2 (see ``doc/failures.rst``).
+       units' 0.126 Ts added to the retimed half clock (0.63 Ts) gives 76.5 to 79.5 dB over
+       RC -5% to +5% (``make design``), and the loop-design script predicts the loop from the
+       integrators' measured responses.
      - ``loop_dc``, ``loop_sine``
    * - S3
      - A replica RC of 676 ns at the target makes the search truncate, not round.
