@@ -145,4 +145,47 @@ row asks for the whole range and misses. It is listed with the bank span.
 Loop
 ----
 
-@@LOOP@@
+``loop_dc`` runs the whole modulator at vin = 0.40 V, the largest input of the DC rows, at each
+crossing. The loop converts at all five, with no retiming error and integrator 2 inside OTA2's
+range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 12 12 18 12
+
+   * - Crossing
+     - Code
+     - dc_tracking
+     - Power
+     - Integrator 2, from clock 52
+     - loop_retime
+   * - ss_hot_lowv
+     - 5
+     - 0.049 %FS
+     - 124.2 uW
+     - 0.338 to 1.439 V
+     - 0
+   * - ff_cold_highv
+     - 7
+     - 0.000 %FS
+     - 139.7 uW
+     - 0.360 to 1.419 V
+     - 0
+   * - ff_hot_lowv
+     - 5
+     - 0.033 %FS
+     - 128.2 uW
+     - 0.332 to 1.436 V
+     - 0
+   * - ss_cold_lowrc
+     - 15
+     - 0.081 %FS
+     - 124.4 uW
+     - 0.394 to 1.409 V
+     - 0
+   * - ff_hot_highrc
+     - 0
+     - 0.049 %FS
+     - 141.2 uW
+     - 0.334 to 1.430 V
+     - 0
