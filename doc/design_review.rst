@@ -142,8 +142,9 @@ Second review
      - ``loop_dc``, ``loop_sine``
    * - S3
      - A replica RC of 676 ns at the target makes the search truncate, not round.
-     - Fixed. The timer's capacitor puts its threshold about half a code step above the target,
-       and a part either side of the change to code 0 reads +1.8% and -2.9%.
+     - Fixed. The timer's replica resistor puts its decision about half a code step above the
+       target, and at ss_cold a part either side of the change to code 0 reads up to +2.4% (code
+       1, RC x 1.011) and -3.2% (code 0, RC x 1.015).
      - ``cal`` (row ``rc_residual_code0``)
    * - S4
      - A tone at bin 3 or above leaves the third harmonic out of the measured band.
