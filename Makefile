@@ -35,8 +35,17 @@ test: pytest signoff
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, because the loop's sine record runs
+# alone for most of mekloop's run; each log is printed once both are done.
 signoff: rtl layout
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	mkdir -p build
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
+	exit $$status
 
 # loop coefficients and the ideal loop's SQNR from the component values
 design:
