@@ -262,6 +262,19 @@ Loop
      - ``loop_dc``, tt, scratch copies with xtrtol 2 and 3; ``loop_dc`` at tt, ss_cold and
        ff_hot with xtrtol 3 and bypass off (4 of 9 runs finished before it was stopped);
        a 40-clock copy of ``loop_dc`` at tt with gear
+   * - At trtol 1 with bypass, one of the eleven ``loop_dc`` runs of CI (tt, vin = -0.41 V)
+       retimed a code that its SR latch never held: d0 fell within 39 ns of clock 113's rising
+       edge, with the latch's new decision, and dc_tracking read 0.531% FS. A second run
+       reproduced it exactly. ``loop_sine`` on the circuit before the hold-state fix had one
+       such clock too and read 45.8 dB, with the code counts of a sound loop (140, 373, 371,
+       140): one wrong code in a 1024-point record alone limits it to about 46 dB.
+     - Not found. The comparators decide at least 9 ns after the clock edge, long after the
+       flip-flop's own edge, so a race in the circuit is unlikely; ngspice's step across the
+       flip-flop's clock edge and the extracted kit cell remain.
+     - Open, listed in ``signoff/pending`` (dc_tracking, loop_retime) after the three step
+       settings above.
+     - ``.ci/run`` of 2026-12-21, ``loop_dc`` at tt, vin = -0.41, twice; ``loop_sine`` at tt
+       before the hold-state fix
    * - ngspice spread each loop run over two threads: 209 s of CPU for 111 s on a 40-clock
        run, against 136 s on one thread.
      - ngspice's default thread count for device loads.
