@@ -133,7 +133,7 @@ divider of four matched units, a crossing at RC ln 4 whatever VREFP and VCM are.
 trimmed to decide about half a code step above the target, so the search rounds rather than
 truncates. At ss_cold, parts just either side of the change to code 0 read +2.4% and -3.2%
 (row rc_residual_code0), and at ff_hot with VREFP 5% low and VCM 1% high the search lands on
-code 14 at +3.5%, where a code-13 trial passed the threshold by only 0.25 mV. The same code sets
+code 14 at +3.5%, where the code-14 trial lands only 0.25 mV below the threshold. The same code sets
 the banks of both integrators. cal_done rises 35 clocks after rst_n, and the
 integrators are released with it.
 
