@@ -226,7 +226,7 @@ of 150 core-minutes (listed in `signoff/pending`).
 The measurements written here (the triangle-weighted mean code, the in-band SQNDR, the power sum,
 the retiming check and the loop prediction in `mekloop/` and `model/`) have their own tests in
 `tests/`, with known answers, both orders where a worst is picked, and garbled or missing inputs
-that must fail. Three faults are planted in copies: `tests/faults/ota_miller_cap.patch` shrinks
+that must fail. Two faults are planted in copies: `tests/faults/ota_miller_cap.patch` shrinks
 the OTA's Miller capacitor by a decade, in both OTAs, and must fail ota_pm_dm, and
 `tests/faults/quantizer_ladder_taps.patch` swaps two ladder taps at the matrix in the layout
 script and must fail LVS.
