@@ -30,7 +30,9 @@ xm0 tail vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * 4 * scale} l=2 nf={4 * scal
 * at 0.909 V xm2 needed 0.76 V, left xm0 in triode and let the outputs rest
 * near 1.68 V. Under hold these devices sit on vcm: at ss_cold the tail then
 * stays at 1.42 V, and below 1.6 V with the inputs pulled to 1.57 V, so xm0
-* keeps its current. Otherwise their gate is at vdd.
+* keeps its current. Otherwise their gate is at vdd. W 3 um and L 0.35 um
+* carry the tail at ss_cold, and their junctions on xp, xn and the tail cost
+* OTA2 0.17 deg of phase margin (8 um by 0.5 um cost 0.43 deg).
 xm13p xp rescue tail tail sky130_fd_pr__pfet_01v8_lvt w={3 * scale} l=0.35 nf={scale} ad={0.87 * scale} as={0.87 * scale} pd={6.58 * scale} ps={6.58 * scale}
 xm13n xn rescue tail tail sky130_fd_pr__pfet_01v8_lvt w={3 * scale} l=0.35 nf={scale} ad={0.87 * scale} as={0.87 * scale} pd={6.58 * scale} ps={6.58 * scale}
 xm14 rescue hold vcm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
