@@ -215,7 +215,8 @@ of cal_done.
 | quant_decision (`signoff/quantizer.toml`) | decision 1 uV from the trip point and at 400 mV, retiming | quant_decision | 3 | 1.1 to 1.2 |
 
 The minutes are from the CI run of 2026-12-21 with all eight cores busy; the loop costs 5.2 to
-5.8 s a simulated clock there (3.4 s on a quiet machine, from a 40-clock copy of loop_dc). Each clock edge costs many time points,
+5.8 s a simulated clock there, and 5.1 s in a loop_dc run beside one other (tt, vin = -0.41 V,
+through signoff sim, 14.6 minutes). Each clock edge costs many time points,
 so the loop benches run with KLU and device bypass and without a step limit, and with trtol at 1:
 looser steps flip kit flip-flops (see `doc/failures.rst`). Every loop record is checked clock by
 clock against the comparators' latched decisions (rows loop_retime and sine_retime), and the
