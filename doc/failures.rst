@@ -265,16 +265,40 @@ Loop
    * - At trtol 1 with bypass, one of the eleven ``loop_dc`` runs of CI (tt, vin = -0.41 V)
        retimed a code that its SR latch never held: d0 fell within 39 ns of clock 113's rising
        edge, with the latch's new decision, and dc_tracking read 0.531% FS. A second run
-       reproduced it exactly. ``loop_sine`` on the circuit before the hold-state fix had one
-       such clock too and read 45.8 dB, with the code counts of a sound loop (140, 373, 371,
-       140): one wrong code in a 1024-point record alone limits it to about 46 dB.
-     - Not found. The comparators decide at least 9 ns after the clock edge, long after the
-       flip-flop's own edge, so a race in the circuit is unlikely; ngspice's step across the
-       flip-flop's clock edge and the extracted kit cell remain.
-     - Open, listed in ``signoff/pending`` (dc_tracking, loop_retime) after the three step
-       settings above.
-     - ``.ci/run`` of 2026-12-21, ``loop_dc`` at tt, vin = -0.41, twice; ``loop_sine`` at tt
-       before the hold-state fix
+       reproduced it exactly. ``loop_sine`` had one such clock as well, before the hold-state
+       fix (45.8 dB) and after it (54.5 dB, clock 257 of the run), each with the code counts of
+       a sound loop: one wrong code in a 1024-point record alone costs it that much.
+     - Not found; what is known is this. A copy of the DC run to 17.9 us with the flip-flop's
+       inner nodes saved reproduced the clock step by step: 20 ns after the rising edge, with
+       the cell's clock low, its master still holding the old D and the SR latch not yet
+       changed, the slave's storage node fell from 1.80 V to 0.32 V in one 0.3 ns step and the
+       slave latched the other state; the latch's new decision came 1.1 ns later. The slave is
+       held by its own feedback, and the largest capacitance from any switching net to that
+       node in the extracted cell is 12 aF, so no path in the netlist explains it. Of the six
+       upsets whose records are at hand (the DC clock, both sine clocks and three at xtrtol 3,
+       in d0 or d1), five are a stored 1 lost while the flip-flop's own comparator regenerates
+       towards 0, and in the sixth the flip-flop read 0 where its latch held 1 in both clocks;
+       none is a 0 turned into 1. The sine run with the schematic quantizer (77.96 dB, before
+       the layout) had none. The record also shows the trapezoidal rule's step-to-step
+       ringing of a few mV on the cell's floating inner nodes (726 alternating steps after
+       10 us).
+     - Open, listed in ``signoff/pending`` (dc_tracking, loop_retime, sine_tt, sine_retime).
+       Attempt four, ``xmu = 0.3`` (damped trapezoidal rule): the ringing fell to 12
+       alternating steps at the same cost on a 4 us copy (31491 Newton iterations against
+       31267), twelve ``loop_dc`` runs (five inputs at tt and at ff_hot, two at ss_cold) read
+       no retime error and at most 0.072% FS, but ``loop_sine`` at tt still lost one stored
+       1 (d0 at clock 806 of the run) and read 51.42 dB, and took 94 minutes against 82.6, so
+       the loop benches keep the plain rule.
+       Gear and the plain rule without bypass also cleared the DC clock (26% and 28% slower
+       on the 4 us copy); like xmu they move the step sequence, so a single run clearing a
+       clock shows little. xtrtol 3 with xmu = 0.3 lost three clocks at ss_cold,
+       vin = -0.41.
+     - ``.ci/run`` of 2026-12-21, ``loop_dc`` at tt, vin = -0.41, twice; 17.9 us copies of
+       that run with the inner nodes saved, with the plain rule, xmu = 0.3, gear, gear
+       without bypass and the plain rule without bypass; 4 us copies with ngspice's run
+       statistics (``.options acct``); ``loop_dc`` at tt, ss_cold (two inputs) and ff_hot and
+       ``loop_sine`` at tt with xmu = 0.3; ``loop_dc`` at ss_cold, vin = -0.41 with xmu = 0.3
+       and xtrtol 3
    * - ngspice spread each loop run over two threads: 209 s of CPU for 111 s on a 40-clock
        run, against 136 s on one thread.
      - ngspice's default thread count for device loads.

@@ -78,8 +78,12 @@ code costs a 1024-point record a great deal: this one read 54.5 dB, a record of 
 before the hold-state fix 45.8 dB. The same upset turned up in one of the eleven DC runs (tt,
 vin = -0.41 V), where a kit flip-flop of the extracted quantizer changed its output right after
 the rising clock edge and moved the mean code to 0.531% FS, and a second run reproduced it
-exactly. Its source is not found yet (see `doc/failures.rst`, section Loop). The loop with the
-quantizer's schematic, before the quantizer was drawn and before the hold-state fix, read
+exactly. A copy of that run with the flip-flop's inner nodes saved shows its slave node falling
+from 1.80 V to 0.32 V in one 0.3 ns time step, with the cell's clock low and its D input still
+unchanged, which no path in the extracted netlist explains; every upset on record turned a 1
+into a 0. Its source is not found after four attempts, the last a damped trapezoidal rule that
+cleared the DC clock but lost another in the sine record (see `doc/failures.rst`, section
+Loop). The loop with the quantizer's schematic, before the quantizer was drawn and before the hold-state fix, read
 77.96 dB at tt with no upset (a loop_sine run during the loop's repair).
 
 The quantizer core is drawn by `layout/mekloop_quantizer.py` (25 266 um2), clean in DRC, matched
