@@ -292,11 +292,19 @@ Loop
        Gear and the plain rule without bypass also cleared the DC clock (26% and 28% slower
        on the 4 us copy); like xmu they move the step sequence, so a single run clearing a
        clock shows little. xtrtol 3 with xmu = 0.3 lost three clocks at ss_cold,
-       vin = -0.41.
+       vin = -0.41. A lead for the next attempt is ngspice's charge tolerance: the
+       truncation-error check (CKTterr) allows each charge an error of reltol times the
+       larger of the charge and chgtol, or a current tolerance where that is larger, so at
+       the default chgtol of 10 fC a flip-flop's inner nodes (a few fF, under 10 fC at 1.8 V)
+       all get the same 10 aC rather than 0.1% of their charge.
+       With chgtol = 1e-16 the 4 us copy took 3.5 times the time points (25254 against 7248)
+       and 2.5 times the Newton iterations, about three times the CPU time; whether that
+       prevents the upset, and at what cost a whole loop run, is not yet run.
      - ``.ci/run`` of 2026-12-21, ``loop_dc`` at tt, vin = -0.41, twice; 17.9 us copies of
        that run with the inner nodes saved, with the plain rule, xmu = 0.3, gear, gear
        without bypass and the plain rule without bypass; 4 us copies with ngspice's run
-       statistics (``.options acct``); ``loop_dc`` at tt, ss_cold (two inputs) and ff_hot and
+       statistics (``.options acct``), with the default chgtol and with 1e-16;
+       ``loop_dc`` at tt, ss_cold (two inputs) and ff_hot and
        ``loop_sine`` at tt with xmu = 0.3; ``loop_dc`` at ss_cold, vin = -0.41 with xmu = 0.3
        and xtrtol 3
    * - ngspice spread each loop run over two threads: 209 s of CPU for 111 s on a 40-clock
