@@ -287,7 +287,7 @@ Loop
        alternating steps at the same cost on a 4 us copy (31491 Newton iterations against
        31267), twelve ``loop_dc`` runs (five inputs at tt and at ff_hot, two at ss_cold) read
        no retime error and at most 0.072% FS, but ``loop_sine`` at tt still lost one stored
-       1 (d0 at clock 806 of the run) and read 51.42 dB, and took 94 minutes against 82.6, so
+       1 (d0 at clock 806 of the run) and read 51.42 dB, and took 94 minutes against 82.6 in CI, so
        the loop benches keep the plain rule.
        Gear and the plain rule without bypass also cleared the DC clock (26% and 28% slower
        on the 4 us copy); like xmu they move the step sequence, so a single run clearing a

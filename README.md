@@ -24,8 +24,9 @@ in continuous-time delta-sigma modulators" (Zhang, Chen and Temes, Electronics L
 
 ## Results
 
-Every row of the specification and the project's own rows, with the figure of the CI run of
-2026-12-21 (`.ci/run` on a clean clone, the run whose minutes are given under Verification).
+Every row of the specification and the project's own rows, with the figure of the CI runs of
+2026-12-21 (`.ci/run` on a clean clone, twice, with the same figures; the second run's minutes
+are given under Verification).
 Every transistor figure is from the schematic with estimated wire loads, except the quantizer,
 whose extracted layout is simulated wherever it appears. The worst over tt, ss_cold and ff_hot
 is given, with mismatch samples where the row has them. Rows marked pending are listed, with their
@@ -205,28 +206,31 @@ of cal_done.
 
 | Bench | What it runs | Rows | Runs | Minutes a run |
 | --- | --- | --- | --- | --- |
-| ota_loop | each OTA in its integrator, .ac with loop-gain probes, OTA2 loaded by the quantizer; the loop predicted from both responses | ota_gain, ota_pm_dm, ota_pm_cm, ota2_pm_dm, ota2_peaking, design_sqnr | 3 | 0.5 to 0.7 |
+| ota_loop | each OTA in its integrator, .ac with loop-gain probes, OTA2 loaded by the quantizer; the loop predicted from both responses | ota_gain, ota_pm_dm, ota_pm_cm, ota2_pm_dm, ota2_peaking, design_sqnr | 3 | 0.5 to 0.6 |
 | ota_offset | OTA1 running, its loop closed through DAC units, with mismatch | ota1_offset | 8 | under 0.1 |
-| ota_swing | OTA2's output range at 6 dB of gain loss | ota2_swing_low, ota2_swing_high | 3 | 0.2 |
-| startup | bias and both integrators from a supply ramp | startup | 3 | 1.1 |
-| hold_cm | both integrators held, outputs kicked to either rail | hold_cm | 6 | 0.8 to 1.1 |
-| cal | the whole modulator through calibration, then R and C of both integrators in place | rc_residual, rc_residual_mismatch, cal_time, rc_residual_code0, rc_residual_refs | 19 | 2.6 to 3.2 |
+| ota_swing | OTA2's output range at 6 dB of gain loss | ota2_swing_low, ota2_swing_high | 3 | 0.1 to 0.2 |
+| startup | bias and both integrators from a supply ramp | startup | 3 | 1.0 to 1.2 |
+| hold_cm | both integrators held, outputs kicked to either rail | hold_cm | 6 | 1.0 to 1.4 |
+| cal | the whole modulator through calibration, then R and C of both integrators in place | rc_residual, rc_residual_mismatch, cal_time, rc_residual_code0, rc_residual_refs | 19 | 2.6 to 3.1 |
 | dac | DAC switch resistance at DC | dac_ron, dac_ron_vrefn | 3 | under 0.1 |
-| quant_offset | one transient a sample, a binary search of each comparator's trip point | comp_offset_*, comp_threshold, comp_window | 33 | 0.35 to 0.49 |
-| quant_codes | all eight flip-flop states through decoder and matrix, at the held gates | quant_onehot, quant_refs | 3 | 0.5 to 0.6 |
-| loop_dc | whole loop at a DC input, 172 clocks | dc_tracking, power, loop_retime, y2_range_*, model_agreement* | 11 | 15.0 to 16.8 |
-| loop_sine | whole loop with a -3 dBFS sine, 1068 clocks | sine_tt, sine_retime, sine_y2_range_* | 1 | 82.6 |
-| quant_decision (`signoff/quantizer.toml`) | decision 1 uV from the trip point and at 400 mV, retiming | quant_decision | 3 | 1.1 to 1.2 |
+| quant_offset | one transient a sample, a binary search of each comparator's trip point | comp_offset_*, comp_threshold, comp_window | 33 | 0.44 to 0.58 |
+| quant_codes | all eight flip-flop states through decoder and matrix, at the held gates | quant_onehot, quant_refs | 3 | 0.7 to 0.8 |
+| loop_dc | whole loop at a DC input, 172 clocks | dc_tracking, power, loop_retime, y2_range_*, model_agreement* | 11 | 16.1 to 17.9 |
+| loop_sine | whole loop with a -3 dBFS sine, 1068 clocks | sine_tt, sine_retime, sine_y2_range_* | 1 | 89.0 |
+| quant_decision (`signoff/quantizer.toml`) | decision 1 uV from the trip point and at 400 mV, retiming | quant_decision | 3 | 1.9 to 2.2 |
 
-The minutes are from the CI run of 2026-12-21 with all eight cores busy; the loop costs 5.2 to
-5.8 s a simulated clock there, and 5.1 s in a loop_dc run beside one other (tt, vin = -0.41 V,
-through signoff sim, 14.6 minutes). Each clock edge costs many time points,
-so the loop benches run with KLU and device bypass and without a step limit, and with trtol at 1:
+The minutes are from the second CI run of 2026-12-21 (at b92d468), with all eight cores busy
+until the sine record ran alone for at least its last hour; the loop costs 5.5 to 6.1 s a
+simulated clock in loop_dc there and 5.0 s in loop_sine. A 4 us copy of loop_dc with ngspice's
+statistics took 7248 time points, 29% of them rejected by the truncation check, and 31267 Newton
+iterations, with 70% of its time in device loads. Each clock edge costs many time points, so the
+loop benches run with KLU and device bypass and without a step limit, and with trtol at 1:
 looser steps flip kit flip-flops (see `doc/failures.rst`). Every loop record is checked clock by
 clock against the comparators' latched decisions (rows loop_retime and sine_retime), and the
-check has found such a flip at trtol 1 too, in one of eleven DC runs and in the sine record. `.ci/run` on a
-clean clone took 111.6 minutes on eight cores and 319 core-minutes, against the budget
-of 150 core-minutes (listed in `signoff/pending`).
+check has found such a flip at trtol 1 too, in one of eleven DC runs and in the sine record.
+`.ci/run` on a clean clone took 118.3 minutes on eight cores and 359 core-minutes, against the
+budget of 150 core-minutes and about 40 minutes (listed in `signoff/pending`). loop_sine starts
+28.7 minutes in, behind the runs of the rows listed before it, and so sets the wall time.
 
 The measurements written here (the triangle-weighted mean code, the in-band SQNDR, the power sum,
 the retiming check and the loop prediction in `mekloop/` and `model/`) have their own tests in
