@@ -273,11 +273,14 @@ Loop
        the cell's clock low, its master still holding the old D and the SR latch not yet
        changed, the slave's storage node fell from 1.80 V to 0.32 V in one 0.3 ns step and the
        slave latched the other state; the latch's new decision came 1.1 ns later. The slave is
-       held by its own feedback, and the largest capacitance from any switching net to that
-       node in the extracted cell is 12 aF, so no path in the netlist explains it. Of the six
-       upsets whose records are at hand (the DC clock, both sine clocks and three at xtrtol 3,
-       in d0 or d1), five are a stored 1 lost while the flip-flop's own comparator regenerates
-       towards 0, and in the sixth the flip-flop read 0 where its latch held 1 in both clocks;
+       held by its own feedback; in the extracted netlist no net outside the cell couples to
+       that node by more than 2.3 aF (clkn), the largest from the cell's own nets is 0.31 fF
+       (the slave's inverter output), and none of them moved before that step, so no path in
+       the netlist explains it. Of the six upsets whose records are at hand (the DC clock,
+       both sine clocks and three at xtrtol 3, in d0 or d1), five are a stored 1 that fell
+       before the falling edge of the clock in which the flip-flop's own comparator decided 0
+       (seen at the record's 39 ns spacing, except the DC clock), and in the sixth the
+       flip-flop read 0 where its latch held 1 in both clocks;
        none is a 0 turned into 1. The sine run with the schematic quantizer (77.96 dB, before
        the layout) had none. The record also shows the trapezoidal rule's step-to-step
        ringing of a few mV on the cell's floating inner nodes (726 alternating steps after
@@ -287,9 +290,9 @@ Loop
        alternating steps at the same cost on a 4 us copy (31491 Newton iterations against
        31267), twelve ``loop_dc`` runs (five inputs at tt and at ff_hot, two at ss_cold) read
        no retime error and at most 0.072% FS, but ``loop_sine`` at tt still lost one stored
-       1 (d0 at clock 806 of the run) and read 51.42 dB, and took 94 minutes against 82.6 in CI, so
-       the loop benches keep the plain rule.
-       Gear and the plain rule without bypass also cleared the DC clock (26% and 28% slower
+       1 (d0 at clock 806 of the run) and read 51.42 dB, so the loop benches keep the plain
+       rule. That run took 94 minutes, against 82.6 in the morning's CI run and 89.0 in the
+       afternoon's, so how much of the difference is xmu's is not known. Gear and the plain rule without bypass also cleared the DC clock (26% and 28% slower
        on the 4 us copy); like xmu they move the step sequence, so a single run clearing a
        clock shows little. xtrtol 3 with xmu = 0.3 lost three clocks at ss_cold,
        vin = -0.41. A lead for the next attempt is ngspice's charge tolerance: the

@@ -84,8 +84,8 @@ from 1.80 V to 0.32 V in one 0.3 ns time step, with the cell's clock low and its
 unchanged, which no path in the extracted netlist explains; every upset on record turned a 1
 into a 0. Its source is not found after four attempts, the last a damped trapezoidal rule that
 cleared the DC clock but lost another in the sine record (see `doc/failures.rst`, section
-Loop). The loop with the quantizer's schematic, before the quantizer was drawn and before the hold-state fix, read
-77.96 dB at tt with no upset (a loop_sine run during the loop's repair).
+Loop). The loop with the quantizer's schematic, before the quantizer was drawn and before the
+hold-state fix, read 77.96 dB at tt with no upset (a loop_sine run during the loop's repair).
 
 The quantizer core is drawn by `layout/mekloop_quantizer.py` (25 266 um2), clean in DRC, matched
 in LVS (310 devices) and extracted with 1942 fF of wiring, in `signoff/quantizer.toml`.
