@@ -70,3 +70,10 @@ crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml loop_dc --corner $(CROSSINGS) --at vin=0.40 --samples 0 \
 		--out build/crossings/loop > build/crossings/loop.log 2>&1 || status=1; \
 	cat build/crossings/blocks.log build/crossings/quantizer.log build/crossings/loop.log; exit $$status
+
+# The calibration logic through the stock OpenROAD flow, from an empty work
+# folder so that every step runs; about 3.5 minutes on one core
+.PHONY: flow
+flow:
+	rm -rf build/flow
+	flow/run_flow.sh build/flow
