@@ -8,8 +8,9 @@ export SDC_FILE           = $(MEKLOOP_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # timing corners
-# The slowest and fastest of the kit's Liberty, pessimistic against the
-# project's ss_cold (1.71 V, -20 C) and ff_hot (1.89 V, 105 C).
+# The kit's ss at 1.60 V and 100 C and its ff at 1.95 V and -40 C, each timed
+# for setup and hold. Both lie beyond the project's ss_cold (1.71 V) and
+# ff_hot (1.89 V) in supply.
 SKY130HD_LIB      = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
