@@ -104,15 +104,18 @@ def read_power(folder):
 
 
 def loop_dc(folder, vdd, vin):
+    """Prints the DC run's figures; returns the calibration and the mean code for the model half."""
     levels = clock_samples(folder, vdd)
     values, first = window_codes(levels, DC_WINDOW)
     mean = sinc2_mean(values)
+    code = bank_code(levels)
     print(f"retime_errors = {retime_errors(levels, WINDOW_START, WINDOW_START + DC_WINDOW)}")
     print(f"done_clock = {first}")
-    print(f"cal_code = {bank_code(levels)}")
+    print(f"cal_code = {code}")
     print(f"mean_code = {mean:.5f}")
     print(f"error_pct = {tracking_error_pct(mean, vin):.4f}")
     print(f"power_uw = {power_uw(read_power(folder)):.2f}")
+    return {"done_clock": first, "cal_code": code, "mean_code": mean}
 
 
 def loop_sine(folder, vdd):
