@@ -56,11 +56,17 @@ class Blocks:
     noise_density: float = 0.0
 
     def check(self):
-        positive = [self.gin_p, self.gin_n, *self.dac_p, *self.dac_n, self.c1_p, self.c1_n, self.ota1_gain]
+        positive = [self.gin_p, self.gin_n, self.c1_p, self.c1_n, self.ota1_gain]
         if len(self.dac_p) != 3 or len(self.dac_n) != 3 or len(self.offsets) != 3:
             raise MeasurementError("three DAC units a side and three comparator offsets are needed")
         if not all(math.isfinite(x) and x > 0 for x in positive):
-            raise MeasurementError("conductances, capacitances and OTA1's gain must be positive")
+            raise MeasurementError("input conductances, capacitances and OTA1's gain must be positive")
+
+        # A unit wired to the wrong side or reference weighs in with its sign,
+        # so the DAC's weights need only be finite, non-zero and positive in sum.
+        units = [*self.dac_p, *self.dac_n]
+        if not all(math.isfinite(x) and x != 0 for x in units) or sum(units) <= 0:
+            raise MeasurementError("DAC unit weights must be finite and non-zero, with a positive sum")
         if not 0 <= self.code <= 15:
             raise MeasurementError(f"bank code {self.code} outside 0 to 15")
         if not (0 <= self.unit_delay < TS / 2 and 0 <= self.decision_delay < TS / 2):
@@ -191,7 +197,7 @@ def simulate_blocks(folder, header, netlist, code=None, decision=True):
 
     # OTA1's gain from integrator 1's DC gain, Gin A1 / (Gin + Gdac)
     gin = (blocks.gin_p + blocks.gin_n) / 2
-    gdac = (sum(blocks.dac_p) + sum(blocks.dac_n)) / 2
+    gdac = (sum(map(abs, blocks.dac_p)) + sum(map(abs, blocks.dac_n))) / 2
     blocks.ota1_gain = abs(h1[0]) * (gin + gdac) / gin
     del integrators
 

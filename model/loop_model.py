@@ -15,6 +15,18 @@ REFERENCE = 0.3  # VREFP - VCM and VCM - VREFN
 LADDER_STEP = (1.25 - 0.55) / 7
 FIT_BAND = 2e8
 FIT_TOLERANCE = 0.01
+FIT_ORDERS = ((2, 2), (3, 3), (4, 3), (4, 4))
+
+
+def fit_integrator2(blocks):
+    """Integrator 2's measured response as a rational function, of the lowest order that fits it."""
+    band = blocks.frequency <= FIT_BAND
+    for pairs, real_poles in FIT_ORDERS:
+        model = vector_fit(blocks.frequency[band], blocks.h2[band], pairs, real_poles)
+        error = fit_error(model, blocks.frequency[band], blocks.h2[band])
+        if error <= FIT_TOLERANCE:
+            return model
+    raise MeasurementError(f"integrator 2's fit is {100 * error:.2f}% off its measured response")
 
 
 class Loop:
@@ -30,6 +42,9 @@ class Loop:
         C1 (1 + 1/A1) dx1/dt = Gin u + Idac - (Gin + Gdac) x1 / A1
         Idac = sum over units of (Gp + Gn) REFERENCE (1 - 2 bit)
 
+    Gp and Gn are each unit's measured weights, the change of its side's
+    current per volt of reference swing, which a miswired unit gives negative.
+
     Integrator 2 is its measured response y2 = H2(s) x1, fitted by a rational
     function. The quantizer compares y2 at each clock edge with ladder taps
     shifted by k times the last code, plus each comparator's offset, and the
@@ -43,13 +58,7 @@ class Loop:
             raise ValueError("the loop delay must lie in (0, 1] clocks")
         self.noise = noise
         self.seed = seed
-        if integrator2 is None:
-            band = blocks.frequency <= FIT_BAND
-            integrator2 = vector_fit(blocks.frequency[band], blocks.h2[band])
-            error = fit_error(integrator2, blocks.frequency[band], blocks.h2[band])
-            if error > FIT_TOLERANCE:
-                raise MeasurementError(f"integrator 2's fit is {100 * error:.2f}% off its measured response")
-        self.integrator2 = integrator2
+        self.integrator2 = fit_integrator2(blocks) if integrator2 is None else integrator2
         self._build()
 
     # continuous-time system
@@ -62,7 +71,7 @@ class Loop:
         sine, cosine, constant = order2 + 1, order2 + 2, order2 + 3
 
         gin = (blocks.gin_p + blocks.gin_n) / 2
-        gdac = (sum(blocks.dac_p) + sum(blocks.dac_n)) / 2
+        gdac = (sum(map(abs, blocks.dac_p)) + sum(map(abs, blocks.dac_n))) / 2
         capacitance = (blocks.c1_p + blocks.c1_n) / 2 * (1 + 1 / blocks.ota1_gain)
 
         a = np.zeros((size, size))
