@@ -40,7 +40,7 @@ def environment():
 
 
 def seed():
-    return int(os.environ.get("SIGNOFF_SEED", "1"))
+    return int(os.environ.get("SIGNOFF_SEED") or 1)
 
 
 def sndr(loop, tone_bin=TONE_BIN, clocks=RECORD, dbfs=DBFS):
