@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 
-.PHONY: all layout plots demo test pytest signoff design tables crossings
+.PHONY: all layout plots demo test pytest signoff design tables crossings model-records
 
 all: rtl layout
 
@@ -70,3 +70,15 @@ crossings: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml loop_dc --corner $(CROSSINGS) --at vin=0.40 --samples 0 \
 		--out build/crossings/loop > build/crossings/loop.log 2>&1 || status=1; \
 	cat build/crossings/blocks.log build/crossings/quantizer.log build/crossings/loop.log; exit $$status
+
+# long records on the loop model, outside CI: the blocks of one model run at
+# typical without mismatch, then a 65536-clock spectrum, SNDR against input
+# level, the DC transfer and SNDR against RC spread; figures, failures too,
+# go to build/records/records.log and the plots to doc/plots
+RECORDS := build/records
+model-records: rtl layout
+	mkdir -p $(RECORDS)
+	$(SIGNOFF) sim signoff/mekloop.toml model --corner tt --samples 0 -j 1 --out $(RECORDS)/blocks
+	status=0; \
+	$(PYTHON) model/records.py $(RECORDS)/blocks/spec/model/tt $(RECORDS) --plots doc/plots > $(RECORDS)/records.log 2>&1 || status=1; \
+	cat $(RECORDS)/records.log; exit $$status

@@ -354,3 +354,39 @@ def test_model_mean_code_refuses_a_late_cal_done():
 
 def test_sinc2_window_of_the_model_is_loop_dcs():
     assert sinc2_mean(np.ones(127)) == pytest.approx(1.0)
+
+
+# the long records' own arithmetic
+
+
+def test_rounding_search_of_the_records():
+    import records
+
+    assert records.calibrated_error(0.0) == (6, pytest.approx(0.0))
+    code, residual = records.calibrated_error(0.10)
+    assert code == 4
+    assert residual == pytest.approx(1.1 * 22 / 24 - 1)
+    # beyond the bank's span the code stops at its end
+    assert records.calibrated_error(-0.40)[0] == 15
+    assert records.calibrated_error(0.60)[0] == 0
+
+
+def test_records_move_both_integrators_with_rc():
+    import records
+
+    loop_blocks = ideal_blocks()
+    moved = records.scaled(loop_blocks, 1.0)
+    assert moved.c1_p == pytest.approx(2 * loop_blocks.c1_p)
+    low = loop_blocks.frequency < 10
+    # the integral term halves, the proportional term Rz / R2 = 1 stays
+    assert moved.h2[low] == pytest.approx(loop_blocks.h2[low] / 2, rel=1e-3)
+
+
+def test_records_refuse_a_garbled_run(tmp_path):
+    import records
+
+    with pytest.raises(MeasurementError):
+        records.load_blocks(tmp_path)
+    (tmp_path / "blocks.json").write_text('{"corner": "tt"}')
+    with pytest.raises(MeasurementError):
+        records.load_blocks(tmp_path)
