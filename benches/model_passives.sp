@@ -64,6 +64,8 @@ let supply = v(vdd)
 set forced = "$&v(force)"
 
 * rounding search, as rtl/mekloop_cal.sv runs it
+* The timer, its comparator and divider and the banks are simulated at the
+* corner. The logic is not: this script applies its search to the decisions.
 * Each bit from b3 down is tried on top of the bits kept so far, and kept when
 * the timer node ended above 3/4 of VREFP, which the NOR latch holds at tout.
 * The search state lives in shell variables, because every tran starts a new

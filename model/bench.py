@@ -54,7 +54,7 @@ def print_blocks(blocks):
     print(f"unit_delay_ts = {blocks.unit_delay / TS:.4f}")
     for name, offset in zip(("low", "mid", "high"), blocks.offsets):
         print(f"offset_{name}_mv = {1000 * offset:.2f}")
-    # the noise density is an estimate from .noise, because devices are silent in transient
+    print("thermal noise: an estimate from .noise of integrator 1, added as seeded samples")
     print(f"noise_estimate_nv_rthz = {1e9 * blocks.noise_density:.1f}")
 
 

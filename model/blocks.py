@@ -205,6 +205,8 @@ def simulate_blocks(folder, header, netlist, code=None, decision=True):
     if one_value(offsets, "window_misses", "offsets") != 0 or one_value(offsets, "code_errors", "offsets") != 0:
         raise MeasurementError("offsets: a trip point lay outside the search window, or the code slipped")
     blocks.offsets = [one_value(offsets, f"offset_{name}_mv", "offsets") / 1000 for name in ("low", "mid", "high")]
+    # The delay sweep starts at the decision 100 mV from a threshold, the longer
+    # of both signs. At 10 mV it is about 3 ns longer (decision.log).
     if decision:
         delays = run_deck("decision", folder, header, netlist)
         blocks.decision_delay = max(one_value(delays, f"decision_{edge}_100mv_s", "decision") for edge in ("rise", "fall"))

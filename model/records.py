@@ -200,13 +200,15 @@ def main(argv=None):
     print(f"peak_sndr_db = {peak:.2f}")
     print(f"lowest_level_above_0db_dbfs = {lowest:.0f}")
     transfer = dc_transfer(blocks, out, plots)
-    inside = np.abs(transfer[:, 0]) <= 0.41
-    print(f"dc_error_within_041v_pct = {np.abs(transfer[inside, 2]).max():.4f}")
+    within = np.abs(transfer[:, 0]) <= 0.41
+    print(f"dc_error_within_041v_pct = {np.abs(transfer[within, 2]).max():.4f}")
     print(f"dc_error_full_range_pct = {np.abs(transfer[:, 2]).max():.4f}")
     # The model does not clip, so a DC point whose integrator 2 leaves OTA2's
     # range is a failure of the loop, not a figure of the transfer.
-    held = transfer[transfer[:, 3] <= Y2_LIMIT_VFS * VFS]
-    print(f"largest_dc_in_range_v = {np.abs(held[:, 0]).min() if held.size == 0 else np.abs(held[:, 0]).max():.3f}")
+    outside = np.abs(transfer[transfer[:, 3] > Y2_LIMIT_VFS * VFS, 0])
+    first_outside = outside.min() if outside.size else math.inf
+    inside = np.abs(transfer[:, 0])[np.abs(transfer[:, 0]) < first_outside]
+    print(f"largest_dc_in_range_v = {inside.max() if inside.size else math.nan:.3f}")
     print(f"y2_peak_full_range_v = {transfer[:, 3].max():.3f}")
     rc = rc_sweep(blocks, out, plots)
     print(f"sndr_rc_before_lowest_db = {np.nanmin(rc[:, 3]):.2f}")
