@@ -90,6 +90,16 @@ def test_ideal_model_agrees_with_the_ideal_loop():
     assert model_counts / model_counts.sum() == pytest.approx(ideal_counts / ideal_counts.sum(), abs=0.01)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the two loops start from different DAC states, "
+                   "so their records part after the first clocks "
+                   "(67% of 8192 codes equal)")
+def test_ideal_model_matches_the_ideal_loop_clock_by_clock():
+    delay, clocks, tone = 0.63, 8192, 37
+    expected = np.asarray(loop_design.simulate(0.4, 1.0, delay, clocks, AMPLITUDE, tone))
+    levels = np.asarray(ideal_loop(delay).run(clocks, 0.6 * AMPLITUDE, tone))
+    assert np.array_equal(levels, expected)
+
+
 def test_ideal_model_tracks_dc():
     for vin in (-0.41, 0.013, 0.40):
         levels = ideal_loop(0.63).run(4096, dc=vin)
@@ -136,6 +146,17 @@ def test_unit_mismatch_costs_sndr_in_both_directions():
         units = [UNIT * factor, UNIT, UNIT]
         value = sqndr_db(ideal_loop(0.63, dac_p=units, dac_n=units).run(clocks, 0.6 * AMPLITUDE, tone), tone, clocks // 128)
         assert value < normal - 5
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 1% on the lowest unit costs the model 4.1 dB, "
+                   "not the 6 dB first expected")
+def test_one_percent_unit_mismatch_costs_six_db():
+    clocks, tone = 8192, 37
+    normal = sqndr_db(ideal_loop(0.63).run(clocks, 0.6 * AMPLITUDE, tone), tone, clocks // 128)
+    for factor in (0.99, 1.01):
+        units = [UNIT * factor, UNIT, UNIT]
+        value = sqndr_db(ideal_loop(0.63, dac_p=units, dac_n=units).run(clocks, 0.6 * AMPLITUDE, tone), tone, clocks // 128)
+        assert value < normal - 6
 
 
 def test_twice_the_noise_density_shows():
