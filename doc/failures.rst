@@ -303,13 +303,25 @@ Loop
        With chgtol = 1e-16 the 4 us copy took 3.5 times the time points (25254 against 7248)
        and 2.5 times the Newton iterations, about three times the CPU time; whether that
        prevents the upset, and at what cost a whole loop run, is not yet run.
+       Attempt five worked the check through for the upset's own step. The slave's inverter
+       gate holds about 2 to 4 fC, under chgtol, so its allowance is reltol x chgtol / h,
+       33 nA at h = 0.3 ns. A jump of 3 fC in that step after steps of 0.8 and 2.1 ns gives a
+       third divided difference near 3e12 C/s^3, an estimated error of 7e-18 C against the
+       1e-17 C allowed, so the check accepts a whole flip of the latch in one step. At steps
+       far above the latch's own time constant (about 40 ps) the discretised latch has both
+       states as solutions, and once Newton lands on the other one nothing sends it back.
+       With chgtol = 1e-15 the 17.9 us copy passed clock 113 with no retime error, but a
+       4 us copy took 13905 time points against 7248 (1.9 times), and with xtrtol 3 as well
+       8361, so the guard costs what the looser step saves. The loop benches keep the
+       default chgtol.
      - ``.ci/run`` of 2026-12-21, ``loop_dc`` at tt, vin = -0.41, twice; 17.9 us copies of
        that run with the inner nodes saved, with the plain rule, xmu = 0.3, gear, gear
        without bypass and the plain rule without bypass; 4 us copies with ngspice's run
        statistics (``.options acct``), with the default chgtol and with 1e-16;
        ``loop_dc`` at tt, ss_cold (two inputs) and ff_hot and
        ``loop_sine`` at tt with xmu = 0.3; ``loop_dc`` at ss_cold, vin = -0.41 with xmu = 0.3
-       and xtrtol 3
+       and xtrtol 3; the 17.9 us copy with chgtol = 1e-15, and 4 us copies with it, with and
+       without xtrtol 3 (runs of 2026-12-21, evening)
    * - ngspice spread each loop run over two threads: 209 s of CPU for 111 s on a 40-clock
        run, against 136 s on one thread.
      - ngspice's default thread count for device loads.
@@ -382,3 +394,41 @@ Quantizer
      - Probe names built at run time were not renamed for the extracted netlist.
      - Literal probe names.
      - ``quant_codes``, extracted
+
+Loop model
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 32 16
+
+   * - Symptom
+     - Cause
+     - Fix
+     - Run
+   * - The model's calibration deck stopped with "unknown subckt sky130_fd_sc_hd__buf_2".
+     - A command bench's netlist holds only the kit cells that its listed cells use, and the
+       timer's logic buffers are not among them.
+     - buf_2, buf_1 and inv_1 are listed in the cells of the model's benches.
+     - ``model``, tt
+   * - The model bench failed at ff_hot, sample 1, with integrator 2's fit 2.83% off.
+     - A sixth-order rational fit of the measured response was too coarse near 200 MHz.
+     - The fit's order steps up until it holds 1%.
+     - ``model``, ss_cold and ff_hot
+   * - ``model_eld`` failed at every corner reading its seed.
+     - ``SIGNOFF_SEED`` is empty outside a mismatch run.
+     - An empty seed reads as seed 1.
+     - ``model_eld``, tt, ss_cold and ff_hot
+   * - A clock-by-clock comparison of the ideal model with ``model/loop_design.py`` found 67% of
+       the codes equal.
+     - The two loops start from different DAC states, so their records part after the first
+       clocks; both are exact.
+     - The test kept as a listed miss (``signoff/pending``), and the agreement judged by SQNR
+       within 1 dB and code counts within 1% over four tones.
+     - ``pytest tests/test_model.py``
+   * - A deck bench's post could not run the model half's block decks.
+     - signoff hands a deck's post a ``SIGNOFF_HEADER`` that names no file, and the block decks
+       need the corner's models.
+     - ``loop_dc`` is a command bench (``model/bench.py loop_dc``) that runs the loop deck with
+       the header and netlist, its post and then the model half, as the plan's bench table has it.
+     - scratch configuration with a deck bench and a post
