@@ -22,8 +22,8 @@ plots: $(QUANTIZER_GDS)
 	klayout -zz -r layout/plot_quantizer.py -rd gds=$(QUANTIZER_GDS) -rd png=doc/plots/quantizer_layout.png
 
 # the loop at typical with a DC input: mean code, calibration code and power
-# signoff sim exits non-zero while loop_dc's model rows have no value, so its
-# status is left to mekloop.demo, which fails on any figure the run did not print.
+# signoff sim's status is left to mekloop.demo, which fails on any figure the
+# run did not print.
 DEMO_VIN := 0.013
 DEMO_OUT := build/demo
 demo: rtl layout

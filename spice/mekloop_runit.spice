@@ -2,8 +2,8 @@
 .subckt mekloop_runit a b vss
 
 * ten segments in series
-* W = 2 um and 10 x 2 x 183.6 um2 = 3672 um2 give a mismatch sigma of 0.034%
-* with 0.0206/sqrt(W L). Ten segments carry the body's distributed capacitance
+* W = 2 um and 10 x 2 x 183.6 um2 = 3672 um2 give a mismatch sigma of 0.059%
+* with the kit's 0.0355/sqrt(W L). Ten segments carry the body's distributed capacitance
 * to the substrate, which delays the unit's current by about RC/6.
 xs1 a n1 vss sky130_fd_pr__res_high_po w=2 l=183.6
 xs2 n1 n2 vss sky130_fd_pr__res_high_po w=2 l=183.6
