@@ -8,7 +8,8 @@ from pathlib import Path
 VFS = 0.6
 TRACKING_LIMIT_PCT = 0.5
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-NEEDED = ("retime_errors", "done_clock", "cal_code", "mean_code", "error_pct", "power_uw")
+NEEDED = ("retime_errors", "done_clock", "cal_code", "mean_code", "error_pct", "power_uw", "model_mean_code", "model_diff_pct")
+MODEL_LIMIT_PCT = 0.5
 
 
 class DemoError(ValueError):
@@ -16,7 +17,7 @@ class DemoError(ValueError):
 
 
 def read_figures(path):
-    """Every 'name = number' line of a post log; a line of that shape that is no number fails."""
+    """Every 'name = number' line of a bench log; a line of that shape that is no number fails."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -49,6 +50,8 @@ def summary(figures, vin):
         f"Mean code over 128 clocks: {figures['mean_code']:.5f} of full scale.",
         f"Tracking error: {figures['error_pct']:.4f} % of full scale (limit {TRACKING_LIMIT_PCT} %).",
         f"Power: {figures['power_uw']:.1f} uW from the supply, references and bias.",
+        f"The loop model's mean code: {figures['model_mean_code']:.5f}, "
+        f"{figures['model_diff_pct']:.4f} % of full scale from the transistors' (limit {MODEL_LIMIT_PCT} %).",
         f"Retimed codes that differ from the latched decisions: {figures['retime_errors']:.0f}.",
         "The loop converts." if converted else "The loop does NOT convert to its limits.",
     ]
@@ -61,7 +64,7 @@ def main(argv):
         return 2
     try:
         vin = float(argv[2])
-        figures = read_figures(Path(argv[1]) / "post.log")
+        figures = read_figures(Path(argv[1]) / "command.log")
     except (ValueError, DemoError) as error:
         print(f"demo failed: {error}", file=sys.stderr)
         return 1

@@ -8,11 +8,13 @@ cal_code = 6
 mean_code = 0.02132
 error_pct = 0.0345
 power_uw = 110.72
+model_mean_code = 0.02110
+model_diff_pct = 0.0110
 """
 
 
 def run(tmp_path, text, vin="0.013"):
-    (tmp_path / "post.log").write_text(text)
+    (tmp_path / "command.log").write_text(text)
     return demo.main(["demo", str(tmp_path), vin])
 
 
@@ -24,6 +26,7 @@ def test_converting_run_prints_its_figures(tmp_path, capsys):
     assert "0.02132" in out
     assert "Tracking error: 0.0345 %" in out
     assert "Power: 110.7 uW" in out
+    assert "0.0110 % of full scale from the transistors'" in out
     assert "The loop converts." in out
 
 
