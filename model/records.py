@@ -176,6 +176,20 @@ def rc_sweep(blocks, folder, plots):
         figure.tight_layout()
         figure.savefig(plots.folder / "model_sndr_rc.png")
         plots.close(figure)
+
+        # bank code and residual RC error after the search
+        figure, axes = plots.subplots(figsize=(5, 3), dpi=100)
+        axes.step(100 * rows[:, 0], rows[:, 1], where="mid", marker=".", label="bank code")
+        axes.set_xlabel("RC spread (%)")
+        axes.set_ylabel("bank code")
+        residual_axes = axes.twinx()
+        residual_axes.plot(100 * rows[:, 0], 100 * rows[:, 2], marker=".", color="tab:orange", label="residual")
+        residual_axes.set_ylabel("residual RC error (%)")
+        axes.set_title("calibration code against RC spread; rounding search computed", fontsize=8)
+        axes.grid(True, linewidth=0.3)
+        figure.tight_layout()
+        figure.savefig(plots.folder / "model_cal_code.png")
+        plots.close(figure)
     return rows
 
 

@@ -168,10 +168,13 @@ at every corner (row hold_cm). Their gates sit at vdd while the loop runs.
 | --- | --- |
 | Blocks, one SPICE subcircuit a file | `spice/` (leaf cells `mekloop_ota`, `mekloop_bias`, `mekloop_runit`, `mekloop_capbank`, `mekloop_dac`, `mekloop_quantizer`, `mekloop_timer`; levels above `mekloop_int1`, `mekloop_int2`, `mekloop`; the logic's ngspice wrapper `mekloop_cal`) |
 | Quantizer layout script and its picture | `layout/mekloop_quantizer.py`, `layout/plot_quantizer.py` |
-| Calibration logic | `rtl/mekloop_cal.sv` |
+| Calibration logic, its testbench and reset test | `rtl/mekloop_cal.sv`, `rtl/tb/` |
+| The logic through the stock OpenROAD flow | `flow/` (`make flow`) |
 | Testbenches | `benches/`, plain ngspice decks |
 | Measurements on the records | `mekloop/` (Python), tested in `tests/` |
 | Loop design, the ideal loop and the loop predicted from measured responses | `model/loop_design.py` |
+| Loop model with its block decks and benches, and its long records | `model/`, `benches/model_*.sp` (`make model-records`) |
+| Datasheet and its tables' generator | `doc/datasheet.rst`, `tools/datasheet_tables.py` |
 | Sizing tables and their generators | `tools/` |
 | Sign-off configurations and open items | `signoff/mekloop.toml`, `signoff/quantizer.toml`, `signoff/pending` |
 | Review findings, design failures, crossings | `doc/design_review.rst`, `doc/failures.rst`, `doc/crossings.rst` |
@@ -179,8 +182,9 @@ at every corner (row hold_cm). Their gates sit at vdd while the loop runs.
 ## Running it
 
 The project needs ngspice 45 with its XSPICE code models and Icarus Verilog 13 (for d_cosim),
-KLayout's Python module (for the quantizer layout), the SKY130 kit under `$PDK_ROOT`, Python 3
-with numpy and pytest, and `signoff`, the project's sign-off tool. Two commands do everything:
+KLayout's Python module (for the quantizer layout), the SKY130 kit under `$PDK_ROOT`,
+OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD (for the logic's flow), Python 3
+with numpy, pytest and matplotlib, and `signoff`, the project's sign-off tool. Two commands do everything:
 
     make demo    # the loop at typical with a 13 mV DC input: mean code, error, bank code, power
     make test    # pytest, then signoff run on every configuration in signoff/
