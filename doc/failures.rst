@@ -322,6 +322,36 @@ Loop
        ``loop_sine`` at tt with xmu = 0.3; ``loop_dc`` at ss_cold, vin = -0.41 with xmu = 0.3
        and xtrtol 3; the 17.9 us copy with chgtol = 1e-15, and 4 us copies with it, with and
        without xtrtol 3 (runs of 2026-12-21, evening)
+   * - Attempt six: the upset came back in a deck of the quantizer alone (its extracted netlist,
+       the DAC as load, integrator 2's output as a source behind 2 kohm and 1.3 pF, 300 clocks at
+       tt, trtol set by ``.options`` as the deck holds no XSPICE device), with the input
+       dithered by +-1.5 mV around the lower comparator's trip point at code
+       001, so that most clocks hold d0 = 1 while that comparator decides slowly: 2 or 3 clocks
+       in 300 at trtol 1, in d0 only, and at trtol 7 in the schematic quantizer too.
+     - Seen step by step in that deck, two ways. At trtol 7 the comparator resolved, its SR latch
+       and the flip-flop's transparent master swung, and the closed slave swung with them, all
+       within one 2.3 ns step. At trtol 1, in the middle of a slow decision, after a 1.6 ns step, the
+       slave's stack node (a_1017_47, held near 1.36 V only by the subthreshold current of its
+       series device) and the slave fell in one 0.4 ns step while nothing else moved. The
+       truncation check accepts both (see attempt five), because the cell's charges sit under
+       chgtol. The schematic quantizer showed it too, so it does not come from the extraction.
+     - Counted in the stress deck over 300 clocks (three dither frequencies where given, 900
+       clocks): trapezoidal at trtol 1 with no step limit 3, and 7 in 900; gear at trtol 1, 0
+       in 500; a 1 ns step limit at trtol 1, 0 in 500; chgtol 1e-15, 0 in 200; xmu 0.3, 7;
+       trtol 3, 11; trtol 3 with a 1 ns limit, 5 in 900; trtol 3 with a 0.5 ns limit, 0;
+       trtol 7 with a 1 ns limit, 5 in 900; gear at trtol 7 with a 1 ns limit, 2 in 600; gear
+       at trtol 3, 21. What a 4 us copy of loop_dc costs in Newton iterations, against 30571
+       at trtol 1: gear about +26% in time, a 1 ns limit +23%, chgtol 1e-15 +58% (1.9 times
+       the time points), trtol 3 with a 0.5 ns limit +28%, trtol 3 with a 1 ns limit -8%,
+       trtol 7 with a 1 ns limit -26%, gear at trtol 7 with a 1 ns limit -9%. Every setting
+       that removed the upset costs a quarter more or worse, and the sine record at trtol 1
+       already sets CI's wall time. So loop_dc keeps trtol 1, and loop_sine runs at xtrtol 2
+       (about 60 minutes against 89), where it read 44.9 dB with five such clocks (xtrtol 3:
+       41.96 dB, nine clocks, 52 minutes). A sine record with gear at trtol 1 is run outside
+       CI for the circuit's own figure.
+     - Quantizer stress deck (scratch), tt, extracted quantizer; ``loop_sine`` at tt with
+       xtrtol 2 and with xtrtol 3; 4 us copies of ``loop_dc`` with ngspice's statistics (runs of
+       2026-12-21, evening)
    * - ngspice spread each loop run over two threads: 209 s of CPU for 111 s on a 40-clock
        run, against 136 s on one thread.
      - ngspice's default thread count for device loads.
