@@ -65,10 +65,11 @@ First review
    * - F7
      - serious
      - DAC unit mismatch of 0.05% leaves 17% of unit sets below 72 dB.
-     - Each unit is ten W = 2 um, L = 183.6 um segments, 3672 um2 in all (0.034% with
-       0.0206/sqrt(W L)).
-     - The sizes in ``spice/mekloop_runit.spice``. The SNDR check over unit sets comes with the
-       model (pending).
+     - Each unit is ten W = 2 um, L = 183.6 um segments, 3672 um2 in all (0.059% with the
+       kit's 0.0355/sqrt(W L)).
+     - The sizes in ``spice/mekloop_runit.spice``; the model's ``sndr`` row, with each unit's
+       own resistance from three fixed-seed mismatch samples at every corner (70.74 dB at
+       worst, ss_cold).
    * - F8
      - moderate
      - Done at 38 clocks plus the synchronizer exceeds 40 clocks.
