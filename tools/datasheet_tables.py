@@ -76,6 +76,8 @@ def limit_text(row):
 
 def source(row, entries):
     bench = row["figure"].split(".")[0]
+    if row["figure"].endswith(".model_diff_pct"):
+        return "model against the transistor loop"
     if bench in NOT_TRANSISTOR:
         return NOT_TRANSISTOR[bench]
     # signoff names a run whose cell it replaced by the extraction "configured"
