@@ -141,6 +141,11 @@ Signal and timing
      - loop model at tt with the blocks' measured values (``make model-records``); the ideal
        loop (``make design``) holds integrator 2 inside 0.28 to 1.52 V up to 0.84 VFS DC and a
        -1.5 dBFS sine at delays of 0.63 to 0.75 Ts and RC -5% to +5%
+   * - SQNDR of the transistor loop, -3 dBFS at 12.5 kHz
+     - 72.67 dB at tt, no thermal noise
+     - schematic with the extracted quantizer, ``loop_sine`` with gear integration at trtol 1,
+       outside CI (``signoff sim`` of 2026-12-21, evening); CI's record at xtrtol 2 reads
+       44.9 dB with five flip-flop upsets of the simulator (row sine_tt, pending)
    * - Peak SNDR, dynamic range
      - 72.0 dB; SNDR above 0 dB from -75 dBFS, so about 75 dB
      - loop model at tt, level sweep in 5 dB steps (``make model-records``); thermal noise is
@@ -219,6 +224,12 @@ RTL's search is checked over the whole range by ``logic_bench``.
    :alt: SNDR against RC spread
 
 SNDR on the model at tt against the RC spread, with the code held at 6 and after the search.
+
+.. image:: plots/loop_sine_tt.png
+   :alt: transistor loop spectrum
+
+The transistor loop's 1024-clock record at tt with gear integration, outside CI, 72.67 dB
+(``tools/plot_spectrum.py`` on that run's bitstream).
 
 .. image:: plots/quantizer_layout.png
    :alt: quantizer layout

@@ -347,10 +347,13 @@ Loop
        that removed the upset costs a quarter more or worse, and the sine record at trtol 1
        already sets CI's wall time. So loop_dc keeps trtol 1, and loop_sine runs at xtrtol 2
        (about 60 minutes against 89), where it read 44.9 dB with five such clocks (xtrtol 3:
-       41.96 dB, nine clocks, 52 minutes). A sine record with gear at trtol 1 is run outside
-       CI for the circuit's own figure.
+       41.96 dB, nine clocks, 52 minutes). Outside CI, gear at trtol 1 cleared both records:
+       the DC run at tt, vin = -0.41 V read 0.0228 %FS with no retime error (16.7 minutes of
+       CPU time), and the sine record 72.67 dB with none (107 minutes against 89), so the
+       loop benches move to gear once the sine record fits CI's time with it.
      - Quantizer stress deck (scratch), tt, extracted quantizer; ``loop_sine`` at tt with
-       xtrtol 2 and with xtrtol 3; 4 us copies of ``loop_dc`` with ngspice's statistics (runs of
+       xtrtol 2, with xtrtol 3 and with gear at trtol 1; ``loop_dc`` at tt, vin = -0.41 with
+       gear at trtol 1; 4 us copies of ``loop_dc`` with ngspice's statistics (runs of
        2026-12-21, evening)
    * - ngspice spread each loop run over two threads: 209 s of CPU for 111 s on a 40-clock
        run, against 136 s on one thread.

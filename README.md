@@ -78,7 +78,8 @@ small (ota_pm_dm), two ladder taps swapped in the layout script (LVS), the calib
 storing each trial bit one clock early (logic_bench), and the third DAC slice with its
 summing-node pins swapped (sndr).
 
-The transistor rows that miss all come from one simulator effect. In one of the eleven DC runs
+The loop rows that miss (sine_tt, sine_retime, dc_tracking and loop_retime) all come from one
+simulator effect. In one of the eleven DC runs
 (tt, vin = -0.41 V) and five times in the sine record, a kit flip-flop of the extracted quantizer
 latched the other state while its clock was low, in the middle of a slow comparator decision, and
 that clock's retimed code differed from what its SR latch had held. A deck of the quantizer
@@ -86,11 +87,18 @@ alone, its input dithered around one trip point, shows the flip inside one long 
 no path in the netlist that could carry it, and counts it under each ngspice setting
 (`doc/failures.rst`, section Loop, attempts five and six). Gear integration at trtol 1 removed it
 there, and outside CI it cleared both records: the DC run at tt, vin = -0.41 V read 0.0228 %FS
-with no such clock, and the sine record read GEAR_SINE. CI keeps the trapezoidal rule at trtol 1
+with no such clock, and the sine record read 72.67 dB with none (code counts 136, 379, 370 and 139, `signoff sim`
+of loop_sine at tt with gear, 107 minutes of CPU time against 89 for the trapezoidal rule).
+CI keeps the trapezoidal rule at trtol 1
 for the DC runs and xtrtol 2 for the sine record, whose 1068 clocks would otherwise not fit CI's
 two hours (about 60 minutes against 89); these are the settings whose figures stand in the
 table. The sine record's code counts (140, 368, 383 and 133 over codes 0 to 3) are those of a sound loop,
 and the loop model gives 72.5 to 74.2 dB at tt with mismatch and estimated noise.
+
+![transistor loop spectrum with gear, outside CI](doc/plots/loop_sine_tt.png)
+
+The spectrum of the transistor record with gear at trtol 1, outside CI (`tools/plot_spectrum.py`
+on that run's bitstream).
 
 The quantizer core is drawn by `layout/mekloop_quantizer.py` (25 266 um2), clean in DRC, matched
 in LVS (310 devices) and extracted with 1942 fF of wiring, in `signoff/quantizer.toml`.
