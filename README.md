@@ -199,7 +199,7 @@ KLayout's Python module (for the quantizer layout), the SKY130 kit under `$PDK_R
 OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD (for the logic's flow), Python 3
 with numpy, pytest and matplotlib, and `signoff`, the project's sign-off tool. Two commands do everything:
 
-    make demo    # the loop at typical with a 13 mV DC input: mean code, error, bank code, power
+    make demo    # the loop at typical with a 13 mV DC input: mean code, error, bank code, power, model
     make test    # pytest, then signoff run on every configuration in signoff/
 
 `.ci/run` installs what is missing and runs `make test`. The last line of `signoff run` is its
