@@ -137,10 +137,10 @@ Signal and timing
      - 0.6 V differential
      - design: DAC levels +-VFS and +-VFS/3
    * - Largest stable input
-     - 0.475 V DC (0.79 VFS); -1.5 dBFS sine
+     - 0.475 V DC (0.79 VFS) on the model; a -1.5 dBFS sine and 0.84 VFS DC on the ideal loop
      - loop model at tt with the blocks' measured values (``make model-records``); the ideal
-       loop (``make design``) holds integrator 2 inside 0.28 to 1.52 V up to 0.84 VFS DC and a
-       -1.5 dBFS sine at delays of 0.63 to 0.75 Ts and RC -5% to +5%
+       loop (``make design``) holds integrator 2 inside 0.28 to 1.52 V at delays of 0.63 to
+       0.75 Ts and RC -5% to +5%; the sine was not swept on the model
    * - SQNDR of the transistor loop, -3 dBFS at 12.5 kHz
      - 72.67 dB at tt, no thermal noise
      - schematic with the extracted quantizer, ``loop_sine`` with gear integration at trtol 1,
@@ -155,8 +155,10 @@ Signal and timing
      - loop model at tt, 2048-clock sinc2 means; the transistor loop's rows dc_tracking and
        model_agreement are below
    * - Input resistance
-     - 100 kohm a side into the virtual ground (200 kohm differential)
-     - schematic: three 300 kohm res_high_po units in parallel a side
+     - 100 kohm a side into the virtual ground at the design value; 89.7 to 110.9 kohm over
+       the corners and samples
+     - schematic: three 300 kohm res_high_po units in parallel a side; the model bench's
+       passives deck (``gin_p_s``) in the CI run of 2026-12-21, evening, 9 runs
    * - Loop filter
      - c1 = 0.40, c2 = 1.00, k = 0.5
      - design, ``model/loop_design.py``
