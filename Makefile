@@ -58,7 +58,7 @@ tables:
 
 # each block's shortest bench at the crossings of benches/crossings.toml, outside CI;
 # both runs go on after a miss, and the target fails if either missed
-CROSSINGS := ss_hot_lowv,ff_cold_highv,ff_hot_lowv,ss_cold_lowrc,ff_hot_highrc
+CROSSINGS := ss_cold_highrc,ff_hot_lowrc,ss_hot_highrc,ff_cold_lowrc,ff_hot_lowv
 CROSSING_BLOCKS := ota_loop hold_cm startup dac cal quant_codes
 crossings: rtl layout
 	mkdir -p build/crossings

@@ -6,7 +6,7 @@ mekloop start-up calibration, then R and C of both integrators measured inside t
 .include spice/mekloop.spice
 
 * simulator
-.options klu bypass=1
+.options klu bypass=1 method=gear
 
 * row parameters
 * rc_scale shortens the clock period by its ratio, which moves the code exactly
@@ -89,7 +89,6 @@ cdone cal_done 0 10f
 .control
 * one thread a run, because threads cost a loop run 50% more CPU for 20% less time
 set num_threads=1
-set xtrtol=3
 
 * 300 time points a clock for the window means, at most 10 ns a step
 let ts = @vclk[pulse][6]

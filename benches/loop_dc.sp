@@ -21,11 +21,6 @@ set num_threads=1
 save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh) v(vdd) i(vsupply) i(vrefp) i(vrefn) i(vcm) i(vqp) i(vqn)
 save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
-* truncation error tolerance
-* ngspice holds trtol at 1 while XSPICE devices are present, and it stays
-* there. Looser steps (xtrtol 3 or 2, with xmu damping or gear) let one kit
-* flip-flop follow its D input while its clock was low, once or twice in a
-* run: retime_errors counted it, and the mean code moved by up to 0.5% FS.
 run
 meas tran i_vdd avg i(vsupply) from=6.8855u to=26.8855u
 meas tran i_vrefp avg i(vrefp) from=6.8855u to=26.8855u

@@ -18,14 +18,9 @@ rinn inn_s inn 50
 .control
 * one thread a run, because threads cost a loop run 50% more CPU for 20% less time
 set num_threads=1
-set xtrtol=2
 save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
-* time step
-* xtrtol 2, against loop_dc's trtol of 1, so that the record fits CI's two
-* hours: it takes about 60 minutes against 89, but lets more kit flip-flops
-* latch the other state with their clock low (sine_retime counts them).
 run
 
 * single-ended extremes of both integrators over the record
