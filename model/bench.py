@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Command benches of the loop model: model, model_eld, and loop_dc with its model half."""
+"""Command benches of the loop model (model, model_eld, loop_dc with its model half) and loop_ref."""
 
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parents[1]))
 from blocks import FAILURE, ROOT, TS, compose, simulate_blocks, spice_init, write_record  # noqa: E402
 from loop_design import LOOP_DELAY, OSR, mean_sqnr_db  # noqa: E402
-from loop_model import VFS, Loop  # noqa: E402
+from loop_model import COLD, DRIFT, HOT, VFS, Loop, drifted  # noqa: E402
 from mekloop import post  # noqa: E402
 from mekloop.measure import MeasurementError, sinc2_mean, sqndr_db  # noqa: E402
 
@@ -71,6 +72,12 @@ def model_bench():
     quiet, _ = sndr(Loop(blocks, noise=False, integrator2=loop.integrator2))
     print(f"sqndr_db = {quiet:.2f}")
 
+    # calibrated at one end of the temperature range, run at the other
+    for start, run, ratio in ((COLD, HOT, DRIFT), (HOT, COLD, 1 / DRIFT)):
+        value, _ = sndr(Loop(drifted(blocks, ratio), seed=seed()))
+        print(f"drift: calibrated at {start:g} C, run at {run:g} C, resistors x {ratio:.4f}, SNDR {value:.2f} dB")
+        print(f"sndr_drift_db = {value:.2f}")
+
 
 def eld_delays(blocks, points=ELD_POINTS):
     """Loop delays in clocks, for quantizer delays from its decision delay up to Ts/2.
@@ -116,10 +123,14 @@ def model_mean_code(blocks, vin, done_clock):
     return sinc2_mean(levels[lead:])
 
 
-def run_transistor_loop(folder, header, netlist, vin):
-    """benches/loop_dc.sp with the run's header and cells; its log goes to stdout, as a deck bench's would."""
+def run_transistor_loop(folder, header, netlist, vin, change=None):
+    """benches/loop_dc.sp with the run's header and cells; its log goes to stdout, as a deck bench's would.
+
+    `change`, when given, edits the composed deck's text before the run.
+    """
     deck = folder / "loop.sp"
-    deck.write_text(compose(LOOP_DC_DECK, header, netlist, {"vin": vin}))
+    text = compose(LOOP_DC_DECK, header, netlist, {"vin": vin})
+    deck.write_text(change(text) if change else text)
     environment_ = dict(os.environ, SPICE_USERINIT_DIR=str(spice_init(folder)))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment_, capture_output=True, text=True)
     text = done.stdout + done.stderr
@@ -149,7 +160,62 @@ def loop_dc_bench():
     loop_dc_model_half(folder, header, netlist, vin, figures)
 
 
-BENCHES = {"model": model_bench, "model_eld": model_eld_bench, "loop_dc": loop_dc_bench}
+# loop_ref: loop_dc with the references through a source impedance
+
+# loop_bench.spice's 50 ohm resistor of each reference, and the pin it feeds
+REFERENCES = {"rrefp": "vrefp_n", "rrefn": "vrefn_n", "rqp": "vqp_n", "rqn": "vqn_n"}
+PIN_WINDOW = (post.WINDOW_START * TS, (post.WINDOW_START + post.DC_WINDOW) * TS)
+
+
+def reference_deck(text, resistance, capacitance):
+    """A composed loop_dc deck with VREFP, VREFN, VQP and VQN through `resistance`, each pin decoupled by `capacitance`.
+
+    A capacitance of 0 leaves the pins without decoupling. The deck also
+    prints each pin's mean drop from its source over the DC window.
+    """
+    if not (math.isfinite(resistance) and resistance > 0 and math.isfinite(capacitance) and capacitance >= 0):
+        raise MeasurementError(f"source resistance {resistance} and decoupling {capacitance} out of range")
+    for name, pin in REFERENCES.items():
+        line = re.compile(rf"(?m)^{name}\s+(\S+)\s+{pin}\s+50\s*$")
+        found = line.findall(text)
+        if len(found) != 1:
+            raise MeasurementError(f"loop bench: no single 50 ohm {name} to {pin}")
+        source = found[0]
+        lines = f"{name} {source} {pin} {resistance:g}"
+        if capacitance > 0:
+            lines += f"\ncdec_{pin} {pin} 0 {capacitance:g}"
+        text = line.sub(lambda _: lines, text)
+
+    # mean drop from each source to its pin over the window
+    nodes = []
+    measures = ["run"]
+    start, stop = PIN_WINDOW
+    for name, pin in REFERENCES.items():
+        source = re.search(rf"(?m)^{name}\s+(\S+)\s", text)[1]
+        label = pin.removesuffix("_n")
+        nodes += [f"v({source})", f"v({pin})"]
+        measures.append(f"meas tran drop_{label} avg v({source},{pin}) from={start:.6g} to={stop:.6g}")
+        measures.append(f"let drop_{label}_mv = drop_{label} * 1000")
+        measures.append(f'echo "{label}_drop_mv = $&drop_{label}_mv"')
+    measures.insert(0, "save " + " ".join(nodes))
+    text, count = re.subn(r"(?m)^run\s*$", lambda _: "\n".join(measures), text)
+    if count != 1:
+        raise MeasurementError("loop_dc deck: no single run line")
+    return text
+
+
+def loop_ref_bench():
+    folder, header, netlist = environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vin = float(os.environ["SIGNOFF_VIN"])
+    resistance = float(os.environ["SIGNOFF_RREF"])
+    capacitance = float(os.environ["SIGNOFF_CDEC"])
+    print(f"references through {resistance:g} ohm, decoupled by {capacitance:g} F at each pin")
+    run_transistor_loop(folder, header, netlist, vin, lambda text: reference_deck(text, resistance, capacitance))
+    post.loop_dc(folder, vdd, vin)
+
+
+BENCHES = {"model": model_bench, "model_eld": model_eld_bench, "loop_dc": loop_dc_bench, "loop_ref": loop_ref_bench}
 
 
 def main(argv):

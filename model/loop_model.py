@@ -1,12 +1,13 @@
 """Continuous-time model of the mekloop loop, stepped exactly from one clock to the next."""
 
 import math
+from dataclasses import replace
 
 import numpy as np
 
 from blocks import TS
 from fit import fit_error, vector_fit
-from loop_design import LOOP_DELAY, expm
+from loop_design import C2, CF, LOOP_DELAY, R2, RZ, expm
 from mekloop.measure import MeasurementError
 
 VFS = 0.6
@@ -16,6 +17,51 @@ LADDER_STEP = (1.25 - 0.55) / 7
 FIT_BAND = 2e8
 FIT_TOLERANCE = 0.01
 FIT_ORDERS = ((2, 2), (3, 3), (4, 3), (4, 4))
+
+# res_high_po body: tc1 and tc2 about tnom = 30 C, from the kit's
+# sky130_fd_pr__model__r+c.model.spice (tc1rpolybody, tc2rpolybody)
+POLY_TC1 = 0.514e-3
+POLY_TC2 = 1.22e-6
+POLY_TNOM = 30.0
+COLD = -20.0
+HOT = 105.0
+
+
+def poly_resistance(temperature):
+    """res_high_po body resistance at `temperature` in C, relative to tnom."""
+    difference = temperature - POLY_TNOM
+    return 1 + POLY_TC1 * difference + POLY_TC2 * difference**2
+
+
+# a calibration at -20 C run at 105 C; the reverse is its inverse
+DRIFT = poly_resistance(HOT) / poly_resistance(COLD)
+
+
+def drifted(blocks, ratio):
+    """Blocks with every resistor of the loop `ratio` times its calibrated value and the capacitors held.
+
+    The bank code stays where calibration left it, so the conductances of the
+    input and DAC units fall by the ratio and their distributed delay grows by
+    it. Integrator 2 is moved by its passive network alone: with every resistor
+    times r, Z/R2 = 1/(s r R2 C2) + (Rz/R2)/(1 + s r Rz Cf), and its measured
+    response is multiplied by that over the same at r = 1.
+    """
+    if not (math.isfinite(ratio) and ratio > 0):
+        raise MeasurementError(f"resistor ratio {ratio} must be finite and positive")
+    s = 2j * math.pi * blocks.frequency
+
+    def network(r):
+        return 1 / (s * r * R2 * C2) + (RZ / R2) / (1 + s * r * RZ * CF)
+
+    return replace(
+        blocks,
+        gin_p=blocks.gin_p / ratio,
+        gin_n=blocks.gin_n / ratio,
+        dac_p=[g / ratio for g in blocks.dac_p],
+        dac_n=[g / ratio for g in blocks.dac_n],
+        unit_delay=blocks.unit_delay * ratio,
+        h2=blocks.h2 * network(ratio) / network(1.0),
+    ).check()
 
 
 def fit_integrator2(blocks):

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import stat
 import sys
 from pathlib import Path
@@ -411,3 +412,89 @@ def test_records_refuse_a_garbled_run(tmp_path):
     (tmp_path / "blocks.json").write_text('{"corner": "tt"}')
     with pytest.raises(MeasurementError):
         records.load_blocks(tmp_path)
+
+
+# resistor drift after calibration (row sndr_drift)
+
+
+def test_drift_is_the_kits_body_resistance_from_cold_to_hot():
+    # tc1 = 514 ppm/C, tc2 = 1.22 ppm/C2 about 30 C: 1.04541 / 0.97735
+    assert loop_model.poly_resistance(30.0) == 1.0
+    assert loop_model.poly_resistance(105.0) == pytest.approx(1.045413, abs=1e-6)
+    assert loop_model.poly_resistance(-20.0) == pytest.approx(0.977350, abs=1e-6)
+    assert loop_model.DRIFT == pytest.approx(1.06964, abs=1e-5)
+
+
+@pytest.mark.parametrize("ratio", [0.5, 2.0])
+def test_drift_moves_every_resistor_and_no_capacitor(ratio):
+    base = ideal_blocks(unit_delay=0.1 * TS, h2=loop_design_network(1.0))
+    moved = loop_model.drifted(base, ratio)
+    assert moved.gin_p == pytest.approx(base.gin_p / ratio)
+    assert moved.gin_n == pytest.approx(base.gin_n / ratio)
+    assert moved.dac_p == pytest.approx([g / ratio for g in base.dac_p])
+    assert moved.dac_n == pytest.approx([g / ratio for g in base.dac_n])
+    assert moved.unit_delay == pytest.approx(base.unit_delay * ratio)
+    assert (moved.c1_p, moved.c1_n, moved.code) == (base.c1_p, base.c1_n, base.code)
+    # integrator 2 as its own passive network at every resistor times the ratio
+    assert moved.h2 == pytest.approx(loop_design_network(ratio), rel=1e-9)
+
+
+def loop_design_network(ratio):
+    frequency = np.geomspace(1, 1e9, 181)
+    s = 2j * math.pi * frequency
+    r2, c2, rz, cf = loop_design.R2, loop_design.C2, loop_design.RZ, loop_design.CF
+    return 1 / (s * ratio * r2 * c2) + (rz / r2) / (1 + s * ratio * rz * cf)
+
+
+def test_drift_either_way_moves_the_loop_gain_with_its_sign():
+    base = ideal_blocks()
+    low = base.frequency < 10
+    hot = loop_model.drifted(base, loop_model.DRIFT)
+    cold = loop_model.drifted(base, 1 / loop_model.DRIFT)
+    assert np.all(np.abs(hot.h2[low]) < np.abs(base.h2[low]))
+    assert np.all(np.abs(cold.h2[low]) > np.abs(base.h2[low]))
+    # both integrators' unity gain moves by the ratio: the DC transfer holds
+    loop = loop_model.Loop(hot, delay=0.63, noise=False, integrator2=ideal_integrator2(tau=2.5 * TS * loop_model.DRIFT))
+    assert sinc2_mean(loop.run(128, dc=0.2, settle=256)) == pytest.approx(0.2 / loop_model.VFS, abs=0.005)
+
+
+@pytest.mark.parametrize("ratio", [0.0, -1.07, float("nan"), float("inf")])
+def test_drift_refuses_a_garbled_ratio(ratio):
+    with pytest.raises(MeasurementError):
+        loop_model.drifted(ideal_blocks(), ratio)
+
+
+# loop_ref: the references through a source impedance
+
+
+def composed_loop_dc():
+    return blocks.compose(bench.LOOP_DC_DECK, "h.spice", "c.spice", {"vin": 0.4})
+
+
+def test_reference_deck_puts_each_reference_behind_the_impedance():
+    text = bench.reference_deck(composed_loop_dc(), 2000.0, 20e-12)
+    for name, pin in bench.REFERENCES.items():
+        assert len(re.findall(rf"(?m)^{name} \S+ {pin} 2000$", text)) == 1
+        assert len(re.findall(rf"(?m)^cdec_{pin} {pin} 0 2e-11$", text)) == 1
+        assert f'echo "{pin.removesuffix("_n")}_drop_mv = ' in text
+    # the drops are measured over loop_dc's window, after the run
+    assert "from=6.875e-06 to=2.6875e-05" in text
+    assert text.index("\nrun\n") < text.index("meas tran drop_vrefp")
+    assert len(re.findall(r"(?m)^rcm \S+ \S+ 50$", text)) == 1
+
+
+def test_reference_deck_without_decoupling():
+    text = bench.reference_deck(composed_loop_dc(), 50.0, 0.0)
+    assert "cdec_" not in text
+    assert len(re.findall(r"(?m)^rrefp vrefp_s vrefp_n 50$", text)) == 1
+
+
+def test_reference_deck_refuses_a_bench_it_cannot_read_or_garbled_values():
+    text = composed_loop_dc()
+    with pytest.raises(MeasurementError):
+        bench.reference_deck(text.replace("rqn vqn_s vqn_n 50", "rqn vqn_s vqn_n 100"), 2000.0, 0.0)
+    with pytest.raises(MeasurementError):
+        bench.reference_deck(text.replace("\nrun\n", "\n"), 2000.0, 0.0)
+    for resistance, capacitance in ((0.0, 0.0), (-50.0, 0.0), (50.0, -1e-12), (float("nan"), 0.0)):
+        with pytest.raises(MeasurementError):
+            bench.reference_deck(text, resistance, capacitance)
