@@ -73,7 +73,7 @@ OTA and integrators
      - ``ota_offset``, tt, ss_cold and ff_hot, 8 samples
    * - OTA1 gain 58.2 dB at ff_hot and GBW down to 17 MHz after the previous fix.
      - Driver length and the common-mode sense load.
-     - Driver L = 1 um, 2 Mohm common-mode sense per side, Cc = 0.19 pF per scale.
+     - Driver L = 1 um, about 1 Mohm of common-mode sense per side, Cc = 0.19 pF per scale.
      - ``ota_loop``, ff_hot
    * - ``ota_loop`` read 76 dB and then 106 dB of gain for OTA1 (testbench error).
      - The gain was taken straight from the voltage-injection run, where the injection drives

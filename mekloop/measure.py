@@ -5,6 +5,13 @@ import numpy as np
 SINC2_LENGTH = 64
 LOGIC_MARGIN = 0.2
 
+# overload recovery: 31-code triangles within 3 %FS, for at least 8 windows
+# The loop model at DC inputs up to 0.45 V leaves at most 1.6 %FS in such a
+# triangle once settled, so 3 %FS is not met by chance residue alone.
+RECOVERY_LENGTH = 16
+RECOVERY_TOLERANCE = 0.03
+RECOVERY_CONFIRM = 8
+
 
 class MeasurementError(ValueError):
     pass
@@ -53,6 +60,32 @@ def sinc2_mean(values, length=SINC2_LENGTH):
     if values.size < weights.size or not np.all(np.isfinite(values)):
         raise MeasurementError(f"need {weights.size} finite codes, got {values.size}")
     return float(np.dot(weights, values[: weights.size]))
+
+
+def settled_index(good, confirm):
+    """First index from which `good` holds to the end, which must leave at least `confirm` entries."""
+    good = np.asarray(good, dtype=bool)
+    bad = np.flatnonzero(~good)
+    first = int(bad[-1]) + 1 if bad.size else 0
+    if good.size - first < confirm:
+        raise MeasurementError(f"settled for {good.size - first} entries at the end of the record, {confirm} needed")
+    return first
+
+
+def tracking_clock(values, target, length=RECOVERY_LENGTH, tolerance=RECOVERY_TOLERANCE, confirm=RECOVERY_CONFIRM):
+    """Clocks from the first code until the codes track `target` (in FS) again.
+
+    The codes track from clock k when every triangle-weighted mean (two cascaded
+    boxcars of `length` clocks) whose window starts at k or later lies within
+    `tolerance` of the target. At least `confirm` such windows must follow, or
+    the record is too short to tell.
+    """
+    values = np.asarray(values, dtype=float)
+    weights = sinc2_weights(length)
+    if values.size < weights.size or not np.all(np.isfinite(values)) or not np.isfinite(target):
+        raise MeasurementError(f"need {weights.size} finite codes and a finite target, got {values.size}")
+    means = np.convolve(values, weights, "valid")
+    return settled_index(np.abs(means - target) <= tolerance, confirm)
 
 
 def tracking_error_pct(mean_code, vin, vfs=0.6):

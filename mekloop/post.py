@@ -12,8 +12,10 @@ from mekloop.measure import (
     logic_levels,
     power_uw,
     read_columns,
+    settled_index,
     sinc2_mean,
     sqndr_db,
+    tracking_clock,
     tracking_error_pct,
 )
 
@@ -29,6 +31,14 @@ SINE_TONE_BIN = 2
 BAND_BIN = 8
 COLUMNS = ("d0", "d1", "d2", "cal_done", "b0", "b1", "b2", "b3", "ql", "qm", "qh")
 LATCHES = (("d0", "ql"), ("d1", "qm"), ("d2", "qh"))
+
+# record layout shared with benches/loop_overload.sp
+VFS = 0.6
+OVERLOAD_COLUMNS = ("d0", "d1", "d2", "cal_done", "ql", "qm", "qh")
+OVERLOAD_START = 52
+OVERLOAD_BACK = 68
+Y2_LOW = 0.28
+Y2_HIGH = 1.52
 
 
 def clock_samples(folder, vdd):
@@ -130,15 +140,53 @@ def loop_sine(folder, vdd):
         print(f"code{code}_count = {int(np.count_nonzero(np.isclose(values, level)))}")
 
 
+def y2_inside(y2p, y2n):
+    """Per clock: every sample of both sides of integrator 2 inside OTA2's range."""
+    clocks = min(y2p.size, y2n.size) // SAMPLES_PER_CLOCK
+    if clocks == 0:
+        raise MeasurementError("no integrator 2 samples")
+    both = np.vstack([y2p[: clocks * SAMPLES_PER_CLOCK], y2n[: clocks * SAMPLES_PER_CLOCK]])
+    inside = (both >= Y2_LOW) & (both <= Y2_HIGH)
+    return inside.reshape(2, clocks, SAMPLES_PER_CLOCK).all(axis=(0, 2))
+
+
+def loop_overload(folder, vdd, vin, vover):
+    """Clocks from the input's return from `vover` to `vin` until the codes, and integrator 2, recover."""
+    _, columns = read_columns(Path(folder) / "overload.txt", len(OVERLOAD_COLUMNS) + 2)
+    levels = {}
+    for name, volts in zip(OVERLOAD_COLUMNS, columns):
+        phase = LATCH_PHASE if name in dict(LATCHES).values() else SAMPLE_PHASE
+        levels[name] = logic_levels(volts[phase::SAMPLES_PER_CLOCK], vdd)
+    first = done_clock(levels)
+    if first > OVERLOAD_START - DONE_BEFORE_WINDOW:
+        raise MeasurementError(f"cal_done at clock {first}, too close to the overload at clock {OVERLOAD_START}")
+    stop = levels["d0"].size
+    values = code_values(levels["d0"][first:], levels["d1"][first:], levels["d2"][first:])
+    over = values[OVERLOAD_START - first : OVERLOAD_BACK - first]
+    if abs(vover) <= VFS or abs(vin) >= VFS:
+        raise MeasurementError(f"the step must go from {vin} V inside full scale to {vover} V beyond it")
+    top = float(np.sign(vover))
+
+    print(f"done_clock = {first}")
+    print(f"retime_errors = {retime_errors(levels, first, stop)}")
+    print(f"overload_top_codes = {int(np.count_nonzero(np.isclose(over, top)))}")
+    print(f"recovery_clocks = {tracking_clock(values[OVERLOAD_BACK - first :], vin / VFS)}")
+    inside = y2_inside(columns[-2], columns[-1])
+    print(f"y2_recovery_clocks = {settled_index(inside[OVERLOAD_BACK:], 1)}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop_dc", "loop_sine"):
-        print("usage: python3 -m mekloop.post loop_dc|loop_sine", file=sys.stderr)
+    benches = ("loop_dc", "loop_sine", "loop_overload")
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m mekloop.post {'|'.join(benches)}", file=sys.stderr)
         return 2
     try:
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         if argv[1] == "loop_dc":
             loop_dc(folder, vdd, float(os.environ["SIGNOFF_VIN"]))
+        elif argv[1] == "loop_overload":
+            loop_overload(folder, vdd, float(os.environ["SIGNOFF_VIN"]), float(os.environ["SIGNOFF_VOVER"]))
         else:
             loop_sine(folder, vdd)
     except (KeyError, ValueError, MeasurementError) as error:

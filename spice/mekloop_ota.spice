@@ -76,7 +76,8 @@ xccp outp cp sky130_fd_pr__cap_mim_m3_1 w={side_comp} l={side_comp}
 xccn outn cn sky130_fd_pr__cap_mim_m3_1 w={side_comp} l={side_comp}
 
 * common-mode sensing
-* 2 Mohm per side loads the output much less than the next stage's 300 kohm.
+* Two 477 kohm resistors a side, about 0.95 Mohm, load OTA1's output much
+* less than R2's 250 kohm.
 * 100 fF across each half passes the fast part of the output common mode.
 xrsp1 outp sp1 vss sky130_fd_pr__res_high_po w=0.5 l=749
 xrsp2 sp1 vs vss sky130_fd_pr__res_high_po w=0.5 l=749

@@ -7,9 +7,11 @@ from mekloop.measure import (
     logic_levels,
     power_uw,
     read_columns,
+    settled_index,
     sinc2_mean,
     sinc2_weights,
     sqndr_db,
+    tracking_clock,
     tracking_error_pct,
 )
 
@@ -159,3 +161,65 @@ def test_read_columns(tmp_path):
         read_columns(garbled, 2)
     with pytest.raises(MeasurementError):
         read_columns(tmp_path / "missing.txt", 2)
+
+
+# overload recovery
+
+
+def test_settled_index_is_the_start_of_the_last_good_run():
+    assert settled_index([False, True, False, True, True, True], 3) == 3
+    assert settled_index([True] * 5, 5) == 0
+    with pytest.raises(MeasurementError):
+        settled_index([True, True, False], 1)
+    with pytest.raises(MeasurementError):
+        settled_index([False, True, True], 3)
+    with pytest.raises(MeasurementError):
+        settled_index([], 1)
+
+
+def tracking_record(stuck, clocks=80, top=1.0):
+    """`stuck` clocks of the top code, then codes 1/3 and 1 in turn (mean 2/3)."""
+    return np.array([top] * stuck + [1.0 / 3.0, 1.0] * ((clocks - stuck) // 2))
+
+
+def test_tracking_clock_known_answer():
+    # The first window that holds no stuck code starts at the last stuck clock
+    # plus one; windows with one stuck code at a triangle's end, weight 1/256,
+    # lie within 3 %FS of 2/3 already.
+    for stuck in (4, 10, 20):
+        values = tracking_record(stuck)
+        clock = tracking_clock(values, 2 / 3)
+        assert stuck - 6 <= clock <= stuck
+
+
+def test_tracking_clock_sign_and_size_of_the_target():
+    values = tracking_record(10, top=-1.0)
+    at_target = tracking_clock(values, 2 / 3)
+    with pytest.raises(MeasurementError):
+        tracking_clock(values, -2 / 3)
+    with pytest.raises(MeasurementError):
+        tracking_clock(values, 1 / 3)
+    assert at_target <= 10
+
+
+def test_tracking_clock_a_tolerance_twice_as_wide_settles_sooner():
+    # a ramp away from the target: 0.5 %FS a clock, settling at 1 %FS
+    values = 2 / 3 + np.concatenate([0.005 * np.arange(40, 0, -1), np.zeros(60)])
+    tight = tracking_clock(values, 2 / 3, tolerance=0.03)
+    loose = tracking_clock(values, 2 / 3, tolerance=0.06)
+    assert loose < tight
+
+
+def test_tracking_clock_refuses_short_garbled_or_unsettled_records():
+    with pytest.raises(MeasurementError):
+        tracking_clock(np.full(30, 2 / 3), 2 / 3)
+    with pytest.raises(MeasurementError):
+        tracking_clock(np.full(37, 2 / 3), 2 / 3)
+    values = np.full(60, 2 / 3)
+    values[20] = np.nan
+    with pytest.raises(MeasurementError):
+        tracking_clock(values, 2 / 3)
+    with pytest.raises(MeasurementError):
+        tracking_clock(np.full(60, 2 / 3), float("nan"))
+    with pytest.raises(MeasurementError):
+        tracking_clock(np.ones(80), 2 / 3)

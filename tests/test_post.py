@@ -129,3 +129,79 @@ def test_loop_sine_counts_each_code(tmp_path, monkeypatch, capsys):
     assert len(set(expected)) > 1
     for code in range(4):
         assert f"code{code}_count = {expected[code]}" in out
+
+
+def write_overload(folder, codes, done_at, y2_out=(), vdd=1.8):
+    """An overload.txt as benches/loop_overload.sp writes it; integrator 2 leaves its range in the clocks `y2_out`."""
+    clocks = len(codes)
+    rows = []
+    for k in range(clocks):
+        n = codes[k]
+        latched = codes[k + 1] if k + 1 < clocks else codes[k]
+        bits = [n >= 1, n >= 2, n >= 3, k >= done_at, latched >= 1, latched >= 2, latched >= 3]
+        for phase in range(post.SAMPLES_PER_CLOCK):
+            t = (k + phase / post.SAMPLES_PER_CLOCK) * TS
+            row = []
+            for bit in bits:
+                row += [t, vdd * bit]
+            y2p = 1.6 if k in y2_out and phase == 3 else 1.2
+            row += [t, y2p, t, 1.8 - y2p]
+            rows.append(row)
+    np.savetxt(folder / "overload.txt", rows)
+
+
+def overload_codes(stuck, top=3, low=2, clocks=132):
+    """Codes low and top in turn, top from clock 52 to 68 and for `stuck` clocks after."""
+    codes = [low, top] * (clocks // 2)
+    for k in range(post.OVERLOAD_START, post.OVERLOAD_BACK + stuck):
+        codes[k] = top
+    return codes
+
+
+def run_overload(monkeypatch, folder, vin, vover):
+    monkeypatch.setenv("SIGNOFF_VOVER", str(vover))
+    return run(monkeypatch, folder, "loop_overload", vin=vin)
+
+
+def test_loop_overload_known_record(tmp_path, monkeypatch, capsys):
+    # codes 2 and 3 average to 2/3 FS, 0.4 V; 12 clocks stuck at 3 after the return
+    write_overload(tmp_path, overload_codes(12), done_at=37, y2_out=range(60, 74))
+    assert run_overload(monkeypatch, tmp_path, 0.4, 0.72) == 0
+    out = capsys.readouterr().out
+    assert "done_clock = 37" in out
+    assert "retime_errors = 0" in out
+    assert "overload_top_codes = 16" in out
+    recovery = int(out.split("recovery_clocks = ")[1].split()[0])
+    assert 6 <= recovery <= 12
+    assert "y2_recovery_clocks = 6" in out
+
+
+def test_loop_overload_below_zero(tmp_path, monkeypatch, capsys):
+    # codes 1 and 0 average to -2/3 FS
+    write_overload(tmp_path, overload_codes(20, top=0, low=1), done_at=37)
+    assert run_overload(monkeypatch, tmp_path, -0.4, -0.72) == 0
+    out = capsys.readouterr().out
+    assert "overload_top_codes = 16" in out
+    recovery = int(out.split("recovery_clocks = ")[1].split()[0])
+    assert 14 <= recovery <= 20
+    assert "y2_recovery_clocks = 0" in out
+    assert run_overload(monkeypatch, tmp_path, 0.4, 0.72) == 1
+
+
+def test_loop_overload_refuses_a_step_inside_full_scale_or_a_late_cal_done(tmp_path, monkeypatch):
+    write_overload(tmp_path, overload_codes(12), done_at=37)
+    assert run_overload(monkeypatch, tmp_path, 0.4, 0.5) == 1
+    assert run_overload(monkeypatch, tmp_path, 0.7, 0.72) == 1
+    write_overload(tmp_path, overload_codes(12), done_at=50)
+    assert run_overload(monkeypatch, tmp_path, 0.4, 0.72) == 1
+
+
+def test_loop_overload_refuses_an_unrecovered_or_missing_record(tmp_path, monkeypatch):
+    write_overload(tmp_path, overload_codes(60), done_at=37)
+    assert run_overload(monkeypatch, tmp_path, 0.4, 0.72) == 1
+    write_overload(tmp_path, overload_codes(12), done_at=37, y2_out=[131])
+    assert run_overload(monkeypatch, tmp_path, 0.4, 0.72) == 1
+    (tmp_path / "overload.txt").write_text("0 1 2\n")
+    assert run_overload(monkeypatch, tmp_path, 0.4, 0.72) == 1
+    (tmp_path / "overload.txt").unlink()
+    assert run_overload(monkeypatch, tmp_path, 0.4, 0.72) == 1
