@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 
-.PHONY: all layout plots demo test pytest signoff design tables crossings model-records
+.PHONY: all layout plots demo test pytest signoff design tables crossings model-records ref-impedance overload offset
 
 all: rtl layout
 
@@ -89,3 +89,37 @@ model-records: rtl layout
 	status=0; \
 	$(PYTHON) model/records.py $(RECORDS)/blocks/spec/model/tt $(RECORDS) --plots doc/plots > $(RECORDS)/records.log 2>&1 || status=1; \
 	cat $(RECORDS)/records.log; exit $$status
+
+# transistor records outside CI (benches/records.toml), kept in doc/records.rst;
+# every run goes on after a failure, which the summary lists and fails on
+RECORD_SIM := $(SIGNOFF) sim benches/records.toml
+
+# the references through a source impedance, at the largest DC input, against 50 ohm
+REF := build/ref
+ref-impedance: rtl layout
+	mkdir -p $(REF)
+	status=0; \
+	$(RECORD_SIM) loop_ref --corner tt --at vin=0.40 --at rref=50,150,1000 --at cdec=0 -j 2 --out $(REF)/open > $(REF)/open.log 2>&1 || status=1; \
+	$(RECORD_SIM) loop_ref --corner tt --at vin=0.40 --at rref=1000 --at cdec=2e-11 -j 2 --out $(REF)/decoupled > $(REF)/decoupled.log 2>&1 || status=1; \
+	$(RECORD_SIM) loop_ref --corner ss_cold,ff_hot --at vin=0.40 --at rref=50,150 --at cdec=0 -j 2 --out $(REF)/corners > $(REF)/corners.log 2>&1 || status=1; \
+	$(PYTHON) -m mekloop.records loop_ref $(REF)/open $(REF)/decoupled $(REF)/corners > $(REF)/records.log 2>&1 || status=1; \
+	cat $(REF)/records.log; exit $$status
+
+# an input step to 1.2 VFS for 16 clocks and back, either sign, at every corner
+OVERLOAD := build/overload
+overload: rtl layout
+	mkdir -p $(OVERLOAD)
+	status=0; \
+	$(RECORD_SIM) loop_overload --corner tt,ss_cold,ff_hot --at vin=0.40 --at vover=0.72 -j 2 --out $(OVERLOAD)/high > $(OVERLOAD)/high.log 2>&1 || status=1; \
+	$(RECORD_SIM) loop_overload --corner tt,ss_cold,ff_hot --at vin=-0.41 --at vover=-0.72 -j 2 --out $(OVERLOAD)/low > $(OVERLOAD)/low.log 2>&1 || status=1; \
+	$(PYTHON) -m mekloop.records loop_overload $(OVERLOAD)/high $(OVERLOAD)/low > $(OVERLOAD)/records.log 2>&1 || status=1; \
+	cat $(OVERLOAD)/records.log; exit $$status
+
+# OTA1's offset samples at every corner, referred to the modulator's input;
+# ota1_offset misses its row (pending), so signoff sim's status is left to
+# the summary, which fails on any sample without its figure
+OFFSET := build/offset
+offset: rtl layout
+	mkdir -p $(OFFSET)
+	-$(SIGNOFF) sim signoff/mekloop.toml ota_offset --corner tt,ss_cold,ff_hot -j 2 --out $(OFFSET)/runs > $(OFFSET)/runs.log 2>&1
+	$(PYTHON) -m mekloop.records offset $(OFFSET)/runs

@@ -194,8 +194,9 @@ def reference_deck(text, resistance, capacitance):
         source = re.search(rf"(?m)^{name}\s+(\S+)\s", text)[1]
         label = pin.removesuffix("_n")
         nodes += [f"v({source})", f"v({pin})"]
-        measures.append(f"meas tran drop_{label} avg v({source},{pin}) from={start:.6g} to={stop:.6g}")
-        measures.append(f"let drop_{label}_mv = drop_{label} * 1000")
+        measures.append(f"meas tran source_{label} avg v({source}) from={start:.6g} to={stop:.6g}")
+        measures.append(f"meas tran pin_{label} avg v({pin}) from={start:.6g} to={stop:.6g}")
+        measures.append(f"let drop_{label}_mv = (source_{label} - pin_{label}) * 1000")
         measures.append(f'echo "{label}_drop_mv = $&drop_{label}_mv"')
     measures.insert(0, "save " + " ".join(nodes))
     text, count = re.subn(r"(?m)^run\s*$", lambda _: "\n".join(measures), text)

@@ -22,7 +22,7 @@ def table(out):
     lines = {}
     cells = out.read_text().split("   * - ")[1:]
     for cell in cells:
-        fields = [field.strip() for field in cell.split("     - ")]
+        fields = [field.split("\n\n")[0].strip() for field in cell.split("     - ")]
         lines[fields[0]] = fields[1:]
     return lines
 
@@ -66,3 +66,24 @@ def test_garbled_input_fails(tmp_path, values, power):
 
 def test_missing_run_fails(tmp_path):
     assert datasheet_tables.main([str(tmp_path), "test run", "--out", str(tmp_path / "t.rst")]) == 1
+
+
+def test_input_referred_offset_from_the_three_sigma_pair(tmp_path):
+    # OTA1 mean 0.2 mV, sigma 2.3 mV: the input sees 0.4 mV and 4.6 mV, 0.067 and 0.767 %FS,
+    # and 28.6% of dice lie above 0.5 %FS, 23.0% below -0.5 %FS
+    for order in (("-6.7", "7.1"), ("7.1", "-6.7")):
+        folder = run_folder(tmp_path / order[0], (
+            f'ota1_offset,"tt, 3sigma of 8 samples",{order[0]},mV,schematic\n'
+            f'ota1_offset,"tt, 3sigma of 8 samples",{order[1]},mV,schematic\n'))
+        out = folder / "tables.rst"
+        assert datasheet_tables.main([str(folder), "test run", "--out", str(out)]) == 0
+        assert table(out)["tt"] == ["+0.20", "2.30", "+0.067", "0.767", "52"]
+
+
+def test_input_referred_offset_refuses_a_lone_value(tmp_path):
+    folder = run_folder(tmp_path, 'ota1_offset,"tt, 3sigma of 8 samples",7.1,mV,schematic\n')
+    assert datasheet_tables.main([str(folder), "test run", "--out", str(folder / "t.rst")]) == 1
+    folder = run_folder(tmp_path / "none", "rc_residual,tt,1.0,%,schematic\n")
+    out = folder / "tables.rst"
+    assert datasheet_tables.main([str(folder), "test run", "--out", str(out)]) == 0
+    assert table(out)["not measured"] == [""] * 5

@@ -479,7 +479,7 @@ def test_reference_deck_puts_each_reference_behind_the_impedance():
         assert f'echo "{pin.removesuffix("_n")}_drop_mv = ' in text
     # the drops are measured over loop_dc's window, after the run
     assert "from=6.875e-06 to=2.6875e-05" in text
-    assert text.index("\nrun\n") < text.index("meas tran drop_vrefp")
+    assert text.index("\nrun\n") < text.index("meas tran pin_vrefp avg v(vrefp_n)")
     assert len(re.findall(r"(?m)^rcm \S+ \S+ 50$", text)) == 1
 
 

@@ -9,6 +9,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from mekloop.measure import MeasurementError  # noqa: E402
+from mekloop.records import TRACKING_LIMIT_PCT, input_offset  # noqa: E402
 
 # benches whose netlist holds the quantizer, which signoff replaces by its extraction
 WITH_QUANTIZER = {"loop_dc", "loop_sine", "cal", "ota_loop", "quant_offset", "quant_codes"}
@@ -118,6 +121,25 @@ def power_lines(folder):
     return lines
 
 
+def offset_lines(entries):
+    """The modulator's input-referred offset at each corner, from ota1_offset's mean -+ 3 sigma."""
+    by_corner = {}
+    for where, value, _ in entries:
+        by_corner.setdefault(where.split()[0].rstrip(","), []).append(value)
+    lines = []
+    for corner, values in by_corner.items():
+        if len(values) != 2:
+            raise DatasheetError(f"ota1_offset at {corner}: expected the mean -+ 3 sigma, got {len(values)} values")
+        low, high = sorted(values)
+        ota_mean, ota_sigma = (low + high) / 2, (high - low) / 6
+        try:
+            mean, sigma, beyond = input_offset(ota_mean, ota_sigma)
+        except MeasurementError as error:
+            raise DatasheetError(f"ota1_offset at {corner}: {error}") from None
+        lines.append([corner, f"{ota_mean:+.2f}", f"{ota_sigma:.2f}", f"{mean:+.3f}", f"{sigma:.3f}", f"{100 * beyond:.0f}"])
+    return lines or [["not measured", "", "", "", "", ""]]
+
+
 def list_table(title, header, lines, widths):
     out = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {' '.join(map(str, widths))}", ""]
     for line in [header] + lines:
@@ -138,6 +160,7 @@ def main(argv=None):
         rows = spec_rows()
         figures = [figure_line(row, values.get(row["name"], [])) for row in rows]
         power = power_lines(args.folder)
+        offsets = offset_lines(values.get("ota1_offset", []))
     except (DatasheetError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"datasheet_tables: {error}", file=sys.stderr)
         return 1
@@ -152,6 +175,10 @@ def main(argv=None):
     text += list_table(
         f"Power by supply and reference at tt, vin = 0.013 V, over the 128-clock window ({args.run})",
         ["Source", "V", "uA", "uW"], power, [20, 10, 10, 10])
+    text += list_table(
+        f"Input-referred offset from OTA1's samples, times the noise gain of 2, with the DAC units' 0.02 %FS ({args.run})",
+        ["Corner", "OTA1 mean (mV)", "OTA1 sigma (mV)", "Input mean (%FS)", "Input sigma (%FS)",
+         f"Dice beyond {TRACKING_LIMIT_PCT:g} %FS (%)"], offsets, [12, 12, 12, 12, 12, 14])
     args.out.write_text("\n".join(text))
     return 0
 
