@@ -129,9 +129,10 @@ Second review
      - Covered by
    * - S1
      - DC tracking is judged without mismatch, so OTA1's random offset is never counted.
-     - Still open and listed. OTA1's input offset measures 7.19 mV at 3 sigma (8 samples,
-       sigma 2.3 mV at each corner) against 1.2 mV, with the pair drawn with w and nf so the
-       kit's mismatch sees its whole 30 um2. Chopping or a start-up offset trim is needed.
+     - Still open and listed. OTA1's input offset measures 7.09 mV at 3 sigma (8 samples,
+       sigma 2.3 mV at each corner) against 1.2 mV, with the pair sized with w and nf so the
+       kit's mismatch sees its whole 30 um2. Chopping or a start-up offset trim is needed (see
+       D4).
      - ``ota_offset`` (row ``ota1_offset``)
    * - S2
      - The DAC units' distributed capacitance adds loop delay that a lumped resistor hides.
@@ -294,3 +295,102 @@ the plan's own A1 to A6 are listed here the same way.
      - Banks with unequal plate sizes left C2 and C1 off the timer's ratio by up to 1.3%.
      - Every bank, the timer's three base banks included, is a count of one unit plate.
      - ``rc_residual`` at three corners, ``rc_residual_mismatch``
+
+Review of the drawn quantizer in the loop
+-----------------------------------------
+
+The drawn quantizer was read in the loop together with the model, the logic and the datasheet,
+and the loop run was profiled clock by clock. Its findings D1 to D9 are listed here. Figures
+marked "from the final CI run" are filled in once the work on the retiming flip-flop and the
+bank has been merged and CI has run on the result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 32 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix as built
+     - Covered by
+   * - D1
+     - serious
+     - With the trapezoidal rule a kit flip-flop (dfxtp_1) of the retiming latched the other
+       state inside one long time step, so the loop's main rows had no passing CI figure
+       (sine_tt 44.9 dB, dc_tracking 0.531 %FS). The cell's static slave has stack nodes that
+       float when both series devices are off.
+     - Every loop record runs gear integration at trtol 1 (``benches/loop_bench.spice``). The
+       retiming flip-flop is the quantizer's own cell with no floating internal node, drawn and
+       extracted with the quantizer.
+     - ``sine_tt``, ``dc_tracking``, ``loop_retime``, ``sine_retime`` (figures from the final CI
+       run); the quantizer stress deck as ``make stress``
+   * - D2
+     - serious
+     - The locked corners paired high R and C with the cold corner and low with the hot one,
+       while res_high_po's body rises 514 ppm/C. At the real extremes the search reached both
+       ends of the bank and missed rc_residual_code0 (5.8%) and design_sqnr (67.2 dB).
+     - The lock now has ss_cold with low R and C and ff_hot with high R and C. The bank has five
+       bits and spans both corners and the crossings with a code to spare at each end, and the
+       search still ends within 40 clocks.
+     - ``rc_residual``, ``rc_residual_code0`` at both ends of the bank, ``cal_time`` at the new
+       corners, ``make crossings`` (figures from the final CI run)
+   * - D3
+     - serious
+     - R2 and Rz were 1 um poly against the replica's 2 um. The kit's width-specific
+       res_high_po models differ by 1 to 2% a square over that range, which the generic model
+       used in simulation does not show.
+     - R2 and Rz are drawn at the replica's width, with OTA2's margin checked again.
+     - ``rc_residual``, ``ota2_pm_dm``, ``design_sqnr`` (figures from the final CI run)
+   * - D4
+     - serious
+     - OTA1's offset (sigma 2.3 mV) reaches the input doubled, because Rin equals the DAC's
+       resistance, and dc_tracking runs without mismatch.
+     - No circuit change in this phase. The datasheet and ``signoff/pending`` state the
+       input-referred offset: sigma 0.77 %FS (4.6 mV) about a mean of +0.06 %FS at every
+       corner, so about half of all dice (52%) miss row 2's 0.5 %FS. The DAC units' mismatch
+       adds 0.02 %FS. A chopped first integrator is the next phase.
+     - ``ota1_offset`` (pending); ``make offset``, 8 samples at tt, ss_cold and ff_hot
+       (schematic, 2026-12-22); the datasheet's offset table
+   * - D5
+     - serious
+     - A calibration holds at the temperature of its start-up. A part calibrated at -20 C and
+       run at 105 C has every resistor 7.0% high (6.5% low the other way), on top of the
+       rounding that the search leaves.
+     - A model row moves every resistor of the loop by that drift, either way, with the
+       capacitors and the bank code held. It reads 70.30 dB at worst (ss_cold, sample 1,
+       calibrated cold and run hot), so no change of coefficients or recalibration is needed.
+     - ``sndr_drift`` (model bench, 9 runs, 18 values from 70.30 to 75.33 dB, 2026-12-22;
+       figure from the final CI run)
+   * - D6
+     - moderate
+     - Every bench fed the references through 50 ohm, and nothing stated the source impedance
+       and decoupling that the IP needs.
+     - The datasheet states them from loop_dc runs with VREFP, VREFN, VQP and VQN through a
+       stated impedance, with and without decoupling at the pins.
+     - ``make ref-impedance`` (``loop_ref`` in ``benches/records.toml``), recorded in
+       ``doc/records.rst``
+   * - D7
+     - moderate
+     - The y2 rows start at clock 52 and hide a 2.6 VFS start-up overload at 0.40 V, which
+       recurs at every recalibration, and overload recovery was never measured.
+     - The datasheet states the clocks from an input step to 1.2 VFS and back until the codes
+       track again, measured by ``mekloop.measure.tracking_clock``.
+     - ``make overload`` (``benches/loop_overload.sp``), recorded in ``doc/records.rst``;
+       ``tests/test_measure.py``, ``tests/test_post.py``
+   * - D8
+     - moderate
+     - Row 5 ran at tt only, at one code per comparator.
+     - The lock now runs the comp_offset rows at tt, ss_cold and ff_hot.
+     - ``comp_offset_low``, ``comp_offset_mid``, ``comp_offset_high`` (figures from the final
+       CI run)
+   * - D9
+     - minor
+     - Wrong lines: the CMFB sense called 2 Mohm a side, 105 ns called the settling of the
+       timer's threshold node, S1 at 7.19 mV against 7.09 in the pending list, mekloop_runit's
+       header naming R2, and a power figure that did not say it leaves out the logic.
+     - The sense is about 0.95 Mohm a side (``spice/mekloop_ota.spice``,
+       ``doc/failures.rst``), S1 reads 7.09 mV, the runit header names the DAC and input
+       resistors only, and the README and the datasheet say that the calibration logic's
+       flip-flops run in Icarus behind d_cosim's ideal bridges and are not counted in power.
+       The timer's comment on 105 ns is left for the timer's next change.
+     - Reading

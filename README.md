@@ -53,6 +53,10 @@ Min, Typ and Max of every row.
 | logic_bench, logic_reset | 0, 0 | 0, 0 | 256 RC points, 207 resets | RTL in Icarus | met |
 | logic_routing, logic_setup, logic_hold | 0, >= 0 ns, >= 0 ns | 0, 122.96 ns, 0.125 ns | slow and fast Liberty, 5% derate | stock OpenROAD flow, routed | met |
 
+The power row counts the transistor circuit's supply, references and bias. The calibration logic
+runs in Icarus behind d_cosim's ideal bridges, so its flip-flops draw nothing in the simulation and
+are not counted. The kit buffers on its outputs are counted.
+
 The project adds rows of its own from the design reviews:
 
 | Row | Limit | Value | Where | State |
