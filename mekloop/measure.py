@@ -5,9 +5,10 @@ import numpy as np
 SINC2_LENGTH = 64
 LOGIC_MARGIN = 0.2
 
-# overload recovery: 31-code triangles within 3 %FS, for at least 8 windows
-# The loop model at DC inputs up to 0.45 V leaves at most 1.6 %FS in such a
-# triangle once settled, so 3 %FS is not met by chance residue alone.
+# overload recovery: a sinc2 decimator's 31-code triangle within 3 %FS, for at
+# least 8 outputs. The loop model at DC inputs up to 0.45 V leaves at most
+# 1.6 %FS in such a triangle once settled, so 3 %FS is not met by chance
+# residue alone.
 RECOVERY_LENGTH = 16
 RECOVERY_TOLERANCE = 0.03
 RECOVERY_CONFIRM = 8
@@ -72,20 +73,32 @@ def settled_index(good, confirm):
     return first
 
 
-def tracking_clock(values, target, length=RECOVERY_LENGTH, tolerance=RECOVERY_TOLERANCE, confirm=RECOVERY_CONFIRM):
-    """Clocks from the first code until the codes track `target` (in FS) again.
+def decimator_settling(values, target, length=RECOVERY_LENGTH, tolerance=RECOVERY_TOLERANCE, confirm=RECOVERY_CONFIRM):
+    """Clocks from the first code until a sinc2 decimator's output tracks `target` (in FS) again.
 
-    The codes track from clock k when every triangle-weighted mean (two cascaded
-    boxcars of `length` clocks) whose window starts at k or later lies within
-    `tolerance` of the target. At least `confirm` such windows must follow, or
-    the record is too short to tell.
+    The output at clock k is the triangle-weighted mean (two cascaded boxcars of
+    `length` clocks) of the codes up to k. The result is the first k from which
+    every output lies within `tolerance` of the target, so it includes the
+    triangle's own span of 2 length - 2 clocks. At least `confirm` outputs must
+    follow, or the record is too short to tell.
     """
     values = np.asarray(values, dtype=float)
     weights = sinc2_weights(length)
     if values.size < weights.size or not np.all(np.isfinite(values)) or not np.isfinite(target):
         raise MeasurementError(f"need {weights.size} finite codes and a finite target, got {values.size}")
     means = np.convolve(values, weights, "valid")
-    return settled_index(np.abs(means - target) <= tolerance, confirm)
+    return settled_index(np.abs(means - target) <= tolerance, confirm) + weights.size - 1
+
+
+def full_scale_run(values, level):
+    """Codes at `level` from the first code on, before the first other code."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("empty or non-numeric codes")
+    other = np.flatnonzero(~np.isclose(values, level))
+    if other.size == 0:
+        raise MeasurementError(f"every code of the record sits at {level}")
+    return int(other[0])
 
 
 def tracking_error_pct(mean_code, vin, vfs=0.6):

@@ -9,13 +9,14 @@ import numpy as np
 from mekloop.measure import (
     MeasurementError,
     code_values,
+    decimator_settling,
+    full_scale_run,
     logic_levels,
     power_uw,
     read_columns,
     settled_index,
     sinc2_mean,
     sqndr_db,
-    tracking_clock,
     tracking_error_pct,
 )
 
@@ -151,7 +152,13 @@ def y2_inside(y2p, y2n):
 
 
 def loop_overload(folder, vdd, vin, vover):
-    """Clocks from the input's return from `vover` to `vin` until the codes, and integrator 2, recover."""
+    """Clocks from the input's return from `vover` to `vin` until the loop recovers.
+
+    The loop has recovered once integrator 2 is back inside OTA2's range on
+    both sides, at every sample, to the end of the record. The clocks that the
+    codes stay at full scale and the clocks until a sinc2 decimator's output
+    tracks the input again are printed beside it.
+    """
     _, columns = read_columns(Path(folder) / "overload.txt", len(OVERLOAD_COLUMNS) + 2)
     levels = {}
     for name, volts in zip(OVERLOAD_COLUMNS, columns):
@@ -167,12 +174,15 @@ def loop_overload(folder, vdd, vin, vover):
         raise MeasurementError(f"the step must go from {vin} V inside full scale to {vover} V beyond it")
     top = float(np.sign(vover))
 
+    after = values[OVERLOAD_BACK - first :]
+    inside = y2_inside(columns[-2], columns[-1])
+
     print(f"done_clock = {first}")
     print(f"retime_errors = {retime_errors(levels, first, stop)}")
     print(f"overload_top_codes = {int(np.count_nonzero(np.isclose(over, top)))}")
-    print(f"recovery_clocks = {tracking_clock(values[OVERLOAD_BACK - first :], vin / VFS)}")
-    inside = y2_inside(columns[-2], columns[-1])
-    print(f"y2_recovery_clocks = {settled_index(inside[OVERLOAD_BACK:], 1)}")
+    print(f"full_scale_clocks = {full_scale_run(after, top)}")
+    print(f"recovery_clocks = {settled_index(inside[OVERLOAD_BACK:], 1)}")
+    print(f"decimator_clocks = {decimator_settling(after, vin / VFS)}")
 
 
 def main(argv):

@@ -20,7 +20,8 @@ BENCHES = {
     "loop_overload": (
         ("run.log", "post.log"),
         ("vin", "vover"),
-        ("done_clock", "retime_errors", "overload_top_codes", "recovery_clocks", "y2_recovery_clocks", "y2p_over_low_v", "y2p_over_high_v"),
+        ("done_clock", "retime_errors", "overload_top_codes", "full_scale_clocks", "recovery_clocks", "decimator_clocks",
+         "y2p_over_low_v", "y2p_over_high_v"),
     ),
 }
 BASE_RESISTANCE = 50.0
@@ -105,9 +106,9 @@ def reference_lines(runs):
             lines.append(f"{where}  failed: {figures}")
             continue
         reference = base.get((corner, values["vin"]))
-        change = "no 50 ohm run" if reference is None else f"{100 * (figures['mean_code'] - reference):+.4f}"
+        change = "no run" if reference is None else f"{100 * (figures['mean_code'] - reference):+.4f} %FS"
         lines.append(
-            f"{where}  error {figures['error_pct']:.4f} %FS  against 50 ohm {change} %FS  code {figures['cal_code']:.0f}"
+            f"{where}  error {figures['error_pct']:.4f} %FS  against 50 ohm {change}  code {figures['cal_code']:.0f}"
             f"  retime {figures['retime_errors']:.0f}  drops VREFP {figures['vrefp_drop_mv']:+.3f} VREFN {figures['vrefn_drop_mv']:+.3f}"
             f" VQP {figures['vqp_drop_mv']:+.3f} VQN {figures['vqn_drop_mv']:+.3f} mV"
         )
@@ -122,9 +123,10 @@ def overload_lines(runs):
             lines.append(f"{where}  failed: {figures}")
             continue
         lines.append(
-            f"{where}  codes track {figures['recovery_clocks']:.0f} clocks after the return, integrator 2 in range after"
-            f" {figures['y2_recovery_clocks']:.0f}  top codes {figures['overload_top_codes']:.0f} of 16"
-            f"  y2p {figures['y2p_over_low_v']:.3f} to {figures['y2p_over_high_v']:.3f} V  retime {figures['retime_errors']:.0f}"
+            f"{where}  integrator 2 in range {figures['recovery_clocks']:.0f} clocks after the return, codes at full scale"
+            f" for {figures['full_scale_clocks']:.0f}, decimator within 3 %FS after {figures['decimator_clocks']:.0f}"
+            f"  top codes {figures['overload_top_codes']:.0f} of 16  y2p {figures['y2p_over_low_v']:.3f} to"
+            f" {figures['y2p_over_high_v']:.3f} V  retime {figures['retime_errors']:.0f}"
         )
     return lines
 

@@ -11,7 +11,8 @@ from mekloop.measure import (
     sinc2_mean,
     sinc2_weights,
     sqndr_db,
-    tracking_clock,
+    decimator_settling,
+    full_scale_run,
     tracking_error_pct,
 )
 
@@ -182,44 +183,52 @@ def tracking_record(stuck, clocks=80, top=1.0):
     return np.array([top] * stuck + [1.0 / 3.0, 1.0] * ((clocks - stuck) // 2))
 
 
-def test_tracking_clock_known_answer():
-    # The first window that holds no stuck code starts at the last stuck clock
-    # plus one; windows with one stuck code at a triangle's end, weight 1/256,
-    # lie within 3 %FS of 2/3 already.
+def test_decimator_settling_known_answer():
+    # The first triangle with no stuck code ends 30 clocks after the last
+    # stuck clock; triangles with a stuck code at their far end, weight
+    # 1/256, lie within 3 %FS of 2/3 already.
     for stuck in (4, 10, 20):
-        values = tracking_record(stuck)
-        clock = tracking_clock(values, 2 / 3)
-        assert stuck - 6 <= clock <= stuck
+        clock = decimator_settling(tracking_record(stuck), 2 / 3)
+        assert stuck + 24 <= clock <= stuck + 30
 
 
-def test_tracking_clock_sign_and_size_of_the_target():
+def test_decimator_settling_sign_and_size_of_the_target():
     values = tracking_record(10, top=-1.0)
-    at_target = tracking_clock(values, 2 / 3)
+    assert decimator_settling(values, 2 / 3) <= 40
     with pytest.raises(MeasurementError):
-        tracking_clock(values, -2 / 3)
+        decimator_settling(values, -2 / 3)
     with pytest.raises(MeasurementError):
-        tracking_clock(values, 1 / 3)
-    assert at_target <= 10
+        decimator_settling(values, 1 / 3)
 
 
-def test_tracking_clock_a_tolerance_twice_as_wide_settles_sooner():
+def test_decimator_settling_a_tolerance_twice_as_wide_settles_sooner():
     # a ramp away from the target: 0.5 %FS a clock, settling at 1 %FS
     values = 2 / 3 + np.concatenate([0.005 * np.arange(40, 0, -1), np.zeros(60)])
-    tight = tracking_clock(values, 2 / 3, tolerance=0.03)
-    loose = tracking_clock(values, 2 / 3, tolerance=0.06)
+    tight = decimator_settling(values, 2 / 3, tolerance=0.03)
+    loose = decimator_settling(values, 2 / 3, tolerance=0.06)
     assert loose < tight
 
 
-def test_tracking_clock_refuses_short_garbled_or_unsettled_records():
+def test_decimator_settling_refuses_short_garbled_or_unsettled_records():
     with pytest.raises(MeasurementError):
-        tracking_clock(np.full(30, 2 / 3), 2 / 3)
+        decimator_settling(np.full(30, 2 / 3), 2 / 3)
     with pytest.raises(MeasurementError):
-        tracking_clock(np.full(37, 2 / 3), 2 / 3)
+        decimator_settling(np.full(37, 2 / 3), 2 / 3)
+    assert decimator_settling(np.full(38, 2 / 3), 2 / 3) == 30
     values = np.full(60, 2 / 3)
     values[20] = np.nan
     with pytest.raises(MeasurementError):
-        tracking_clock(values, 2 / 3)
+        decimator_settling(values, 2 / 3)
     with pytest.raises(MeasurementError):
-        tracking_clock(np.full(60, 2 / 3), float("nan"))
+        decimator_settling(np.full(60, 2 / 3), float("nan"))
     with pytest.raises(MeasurementError):
-        tracking_clock(np.ones(80), 2 / 3)
+        decimator_settling(np.ones(80), 2 / 3)
+
+
+def test_full_scale_run_either_sign():
+    assert full_scale_run(tracking_record(7), 1.0) == 7
+    assert full_scale_run(tracking_record(12, top=-1.0), -1.0) == 12
+    assert full_scale_run(tracking_record(12, top=-1.0), 1.0) == 0
+    for values in ([], [1.0, np.nan], [1.0, 1.0]):
+        with pytest.raises(MeasurementError):
+            full_scale_run(values, 1.0)

@@ -171,20 +171,20 @@ def test_loop_overload_known_record(tmp_path, monkeypatch, capsys):
     assert "done_clock = 37" in out
     assert "retime_errors = 0" in out
     assert "overload_top_codes = 16" in out
-    recovery = int(out.split("recovery_clocks = ")[1].split()[0])
-    assert 6 <= recovery <= 12
-    assert "y2_recovery_clocks = 6" in out
+    assert "full_scale_clocks = 12" in out
+    assert "recovery_clocks = 6" in out
+    decimator = int(out.split("decimator_clocks = ")[1].split()[0])
+    assert 36 <= decimator <= 42
 
 
 def test_loop_overload_below_zero(tmp_path, monkeypatch, capsys):
-    # codes 1 and 0 average to -2/3 FS
+    # codes 1 and 0 average to -2/3 FS; the first code after the stuck run is 1
     write_overload(tmp_path, overload_codes(20, top=0, low=1), done_at=37)
     assert run_overload(monkeypatch, tmp_path, -0.4, -0.72) == 0
     out = capsys.readouterr().out
     assert "overload_top_codes = 16" in out
-    recovery = int(out.split("recovery_clocks = ")[1].split()[0])
-    assert 14 <= recovery <= 20
-    assert "y2_recovery_clocks = 0" in out
+    assert "full_scale_clocks = 20" in out
+    assert "recovery_clocks = 0" in out
     assert run_overload(monkeypatch, tmp_path, 0.4, 0.72) == 1
 
 

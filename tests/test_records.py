@@ -53,7 +53,7 @@ def test_reference_lines_without_a_50_ohm_run_say_so(tmp_path):
     write_reference_run(tmp_path, "ss_cold_cdec_0.0_rref_1000.0_vin_0.4", 0.6735, rref=1000)
     write_reference_run(tmp_path, "tt_cdec_0.0_rref_50.0_vin_0.4", 0.6670)
     text = "\n".join(records.reference_lines(records.collect("loop_ref", tmp_path)))
-    assert "ss_cold  vin +0.400 V     1000 ohm       0 pF  error 0.6833 %FS  against 50 ohm no 50 ohm run" in text
+    assert "ss_cold  vin +0.400 V     1000 ohm       0 pF  error 0.6833 %FS  against 50 ohm no run" in text
 
 
 def test_a_failed_run_is_listed_and_fails_the_table(tmp_path, capsys):
@@ -89,10 +89,11 @@ def test_overload_table_and_usage(tmp_path, capsys):
     run.mkdir(parents=True)
     (run / "run.log").write_text("y2p_over_low_v = 0.05\ny2p_over_high_v = 1.75\n")
     (run / "post.log").write_text(
-        "done_clock = 37\nretime_errors = 0\noverload_top_codes = 16\nrecovery_clocks = 14\ny2_recovery_clocks = 9\n")
+        "done_clock = 37\nretime_errors = 0\noverload_top_codes = 16\nfull_scale_clocks = 12\nrecovery_clocks = 14\n"
+        "decimator_clocks = 45\n")
     assert records.main(["records", "loop_overload", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "codes track 14 clocks after the return, integrator 2 in range after 9" in out
+    assert "integrator 2 in range 14 clocks after the return, codes at full scale for 12, decimator within 3 %FS after 45" in out
     assert records.main(["records", "loop_overload", str(tmp_path / "none")]) == 1
     assert records.main(["records", "nothing", str(tmp_path)]) == 2
 
