@@ -117,11 +117,32 @@ Operating conditions
      - 5
      -
      - uA
+   * - Source resistance of VREFP, VREFN, VQP and VQN, each, at DC
+     -
+     -
+     - 150
+     - ohm
+   * - Decoupling at the reference pins
+     -
+     - none needed
+     -
+     -
 
-The signoff corners are tt (1.8 V, 27 C), ss_cold (slow devices, 1.71 V, -20 C, high R and C)
-and ff_hot (fast devices, 1.89 V, 105 C, low R and C). The crossings that these leave out are run
+The signoff corners are tt (1.8 V, 27 C), ss_cold (slow devices, 1.71 V, -20 C, low R and C)
+and ff_hot (fast devices, 1.89 V, 105 C, high R and C). res_high_po's body rises about 514 ppm/C,
+so R and C are lowest together in the cold and highest together in the heat, and these two corners
+bracket the RC spread that calibration must cover. The crossings that these leave out are run
 outside CI and recorded in ``doc/crossings.rst``. Calibration was run with VCM at 0.891 and
 0.909 V and VREFP at 1.14 and 1.26 V (row rc_residual_refs).
+
+The references carry steady currents whatever the code: VREFP sources about 3.2 uA into the DAC,
+VREFN sinks as much, and the ladder draws 4.0 uA from VQP into VQN. A source resistance lowers
+VREFP and raises VREFN by that current, which narrows the DAC's full scale and shows as a gain
+error. At 150 ohm on each reference the mean code at 0.40 V moved by +0.081 %FS against 50 ohm,
+near a fifth of dc_tracking's 0.5 %FS, and at 1 kohm by +0.70 %FS, past it. Decoupling neither
+relaxes this nor is needed: at 1 kohm the runs with and without 20 pF at each pin agreed within
+0.02 %FS. These are ``make ref-impedance`` runs at tt of 2026-12-22 on the schematic with the
+extracted quantizer, listed in ``doc/records.rst``.
 
 Signal and timing
 -----------------
@@ -165,15 +186,29 @@ Signal and timing
    * - Loop delay
      - Ts/2 from the retiming, plus 0.13 Ts in the DAC units
      - design
+   * - Overload recovery
+     - after 16 clocks at 1.2 VFS and a return to 0.67 VFS, integrator 2 back in range within
+       14 to 28 clocks and the codes off full scale within 16 to 18; a 31-code sinc2
+       decimator within 3 %FS of the input 33 to 45 clocks after the return
+     - schematic with the extracted quantizer, ``make overload`` at tt (both signs), ss_cold
+       and ff_hot, 2026-12-22; definitions and figures in ``doc/records.rst``
    * - Output timing
      - d0 to d2 change after the falling edge of clk; sample them on the rising edge
      - extracted quantizer, bench ``quant_decision`` in ``signoff/quantizer.toml``
    * - Calibration time
      - 35 clocks from rst_n rising to cal_done (at most 36 by the logic)
      - schematic, bench ``cal``; RTL, bench ``logic_bench``
-   * - Input-referred offset from OTA1
-     - sigma about 4.6 mV (twice OTA1's 2.3 mV, noise gain 2), untrimmed
-     - schematic, bench ``ota_offset``, 8 samples; listed in ``signoff/pending``
+   * - Input-referred offset, untrimmed
+     - sigma 0.77 %FS (4.6 mV) about a mean of +0.06 %FS at every corner, so about half of
+       all dice (52%) exceed the 0.5 %FS of dc_tracking; without mismatch the loop meets it
+     - schematic, bench ``ota_offset``, 8 samples at each of tt, ss_cold and ff_hot
+       (``make offset``, 2026-12-22): twice OTA1's offset, because Rin equals the DAC's
+       resistance, with 0.02 %FS from the DAC units' mismatch; listed in ``signoff/pending``
+   * - SNDR after a temperature change without recalibration
+     - 70.30 dB at worst, -3 dBFS
+     - loop model, row sndr_drift: every resistor moved by res_high_po's drift from -20 to
+       105 C either way (x 1.070, x 0.935), capacitors and bank code held, 9 runs
+       (``signoff sim`` of the model bench, 2026-12-22)
 
 Rows and figures
 ----------------
@@ -188,7 +223,28 @@ calibration logic in Icarus through d_cosim.
 
 The power table counts each source as the magnitude of its voltage times its current, so the
 references that sink current (VREFN and VQN) count as positive. The bias current is drawn from
-vdd and is part of the vdd figure.
+vdd and is part of the vdd figure. The calibration logic runs in Icarus behind d_cosim's ideal
+bridges, so its flip-flops draw nothing in the simulation and are not in the figure. The kit
+buffers on its outputs are.
+
+The offset table refers OTA1's offset samples to the modulator's input. At DC the integrator's
+summing nodes sit apart by OTA1's offset, and the input and DAC resistors, equal in value, share
+that voltage, so the mean code moves by twice the offset over VFS. For example, OTA1's sigma of
+2.3 mV gives 4.6 mV, 0.77 %FS, at the input. The DAC units' mismatch of 0.06% a unit adds
+0.02 %FS, and the input resistors' mismatch changes the gain only.
+
+Calibration and temperature
+---------------------------
+
+The bank code is set once, at the end of each calibration, and holds until the next. Because
+res_high_po drifts and the MIM capacitors do not, a part calibrated at -20 C and run at 105 C has
+every resistor about 7.0% high on top of the rounding that the search leaves, and one calibrated
+hot and run cold about 6.5% low. The loop model holds 68 dB over both (row sndr_drift, 70.30 dB
+at worst), so no recalibration is needed for SNDR. Row rc_residual does not hold across such a
+change, because it judges the RC at the temperature of calibration. A pulse on rst_n repeats the
+calibration, and cal_done rises again 35 clocks after its release. The integrators are held
+meanwhile and released at cal_done with the input applied, so the loop then recovers as from an
+overload (see Overload recovery above) before its codes can be used.
 
 Plots
 -----

@@ -76,6 +76,7 @@ The project adds rows of its own from the design reviews:
 | y2_range_low, y2_range_high | >= 0.28 V, <= 1.52 V | 0.332 V, 1.460 V | ss_cold, vin = -0.41 V | met |
 | sine_y2_range_low, sine_y2_range_high | >= 0.28 V, <= 1.52 V | 0.348 V, 1.430 V | tt | met |
 | ota1_offset, 3-sigma of OTA1's input offset | <= 1.2 mV | 7.09 mV (sigma 2.3 mV) | tt, 8 samples | missed, pending |
+| sndr_drift, model with every resistor moved by the drift from -20 to 105 C, either way | >= 68 dB | 70.30 dB | ss_cold, sample 1, calibrated cold and run hot | met |
 
 Four faults are planted in copies and each must be caught: the OTA's Miller capacitor a decade
 small (ota_pm_dm), two ladder taps swapped in the layout script (LVS), the calibration logic
@@ -194,7 +195,7 @@ at every corner (row hold_cm). Their gates sit at vdd while the loop runs.
 | Datasheet and its tables' generator | `doc/datasheet.rst`, `tools/datasheet_tables.py` |
 | Sizing tables and their generators | `tools/` |
 | Sign-off configurations and open items | `signoff/mekloop.toml`, `signoff/quantizer.toml`, `signoff/pending` |
-| Review findings, design failures, crossings | `doc/design_review.rst`, `doc/failures.rst`, `doc/crossings.rst` |
+| Review findings, design failures, crossings, records outside CI | `doc/design_review.rst`, `doc/failures.rst`, `doc/crossings.rst`, `doc/records.rst` |
 
 ## Running it
 
@@ -213,12 +214,14 @@ on the pending list, `signoff/pending`, which CI prints.
 While working on one block, run one bench at one corner, for example
 `signoff sim signoff/mekloop.toml ota_loop --corner ss_cold`. `make design` prints the loop
 coefficients and the ideal loop, and `make crossings` runs each block's shortest bench at the
-corners that sign-off leaves out (`doc/crossings.rst`).
+corners that sign-off leaves out (`doc/crossings.rst`). `make ref-impedance`, `make overload` and `make
+offset` run the records outside CI that `doc/records.rst` keeps: the references through a source
+impedance, recovery from an input past full scale, and OTA1's offset referred to the input.
 
 ## Verification
 
-Every bench runs through signoff at tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, high R and C) and
-ff_hot (1.89 V, 105 C, low R and C), with fixed-seed mismatch where a row asks for samples. Each
+Every bench runs through signoff at tt (1.8 V, 27 C), ss_cold (1.71 V, -20 C, low R and C) and
+ff_hot (1.89 V, 105 C, high R and C), with fixed-seed mismatch where a row asks for samples. Each
 run uses one thread. The loop benches run the whole modulator on transistors, with the
 calibration logic in Icarus through d_cosim and kit buffers on its outputs, and the quantizer
 from its extracted layout. A loop run starts with reset, calibrates, and takes its 128-clock DC
