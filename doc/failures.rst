@@ -465,3 +465,28 @@ Loop model
      - ``loop_dc`` is a command bench (``model/bench.py loop_dc``) that runs the loop deck with
        the header and netlist, its post and then the model half, as the plan's bench table has it.
      - scratch configuration with a deck bench and a post
+
+Records outside CI
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 32 16
+
+   * - Symptom
+     - Cause
+     - Fix
+     - Run
+   * - The first ``loop_ref`` run (50 ohm, tt) ran its whole transient and was then voided by
+       "no such vector as 'v(vrefp_s,vrefp_n)'".
+     - ngspice's meas takes no differential node pair.
+     - Each pin and its source are averaged apart and subtracted.
+     - ``make ref-impedance`` (``loop_ref``, tt, vin = 0.40 V, 50 ohm)
+   * - The first overload measure read recovery 3 clocks after the return at ff_hot, while the
+       codes stayed at full scale for 18 clocks.
+     - It took the first 31-code triangle, counted from the window's start, within 3 %FS of
+       the input. The codes' undershoot after the stuck run cancelled the stuck run's excess
+       inside that triangle.
+     - Recovery is integrator 2 back inside 0.28 to 1.52 V for good. The full-scale run and the
+       decimator's settling, counted to the triangle's last code, are printed beside it.
+     - ``make overload`` (``loop_overload``, ff_hot, vin = 0.40 V)
