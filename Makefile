@@ -121,5 +121,5 @@ overload: rtl layout
 OFFSET := build/offset
 offset: rtl layout
 	mkdir -p $(OFFSET)
-	-$(SIGNOFF) sim signoff/mekloop.toml ota_offset --corner tt,ss_cold,ff_hot -j 2 --out $(OFFSET)/runs > $(OFFSET)/runs.log 2>&1
+	-$(SIGNOFF) sim signoff/mekloop.toml ota_offset --corner tt,ss_cold,ff_hot -j 1 --out $(OFFSET)/runs > $(OFFSET)/runs.log 2>&1
 	$(PYTHON) -m mekloop.records offset $(OFFSET)/runs

@@ -187,11 +187,11 @@ Signal and timing
      - Ts/2 from the retiming, plus 0.13 Ts in the DAC units
      - design
    * - Overload recovery
-     - after 16 clocks at 1.2 VFS and a return to 0.67 VFS, integrator 2 back in range within
-       14 to 28 clocks and the codes off full scale within 16 to 18; a 31-code sinc2
-       decimator within 3 %FS of the input 33 to 45 clocks after the return
-     - schematic with the extracted quantizer, ``make overload`` at tt (both signs), ss_cold
-       and ff_hot, 2026-12-22; definitions and figures in ``doc/records.rst``
+     - after 16 clocks at +-1.2 VFS and a return to +-0.67 VFS, integrator 2 back in range within
+       14 to 28 clocks and the codes off full scale within 16 to 19; a 31-code sinc2
+       decimator within 3 %FS of the input 33 to 47 clocks after the return
+     - schematic with the extracted quantizer, ``make overload`` at tt, ss_cold and ff_hot,
+       both signs, 2026-12-22; definitions and figures in ``doc/records.rst``
    * - Output timing
      - d0 to d2 change after the falling edge of clk; sample them on the rising edge
      - extracted quantizer, bench ``quant_decision`` in ``signoff/quantizer.toml``

@@ -130,6 +130,13 @@ after the stuck run cancels part of it in the triangle.
      - 16
      - 42
      - 0.843 to 1.720
+   * - ss_cold
+     - -0.41
+     - -0.72
+     - 14
+     - 16
+     - 43
+     - -0.006 to 0.887
    * - ff_hot
      - +0.40
      - +0.72
@@ -137,12 +144,20 @@ after the stuck run cancels part of it in the triangle.
      - 18
      - 33
      - 1.098 to 1.890
+   * - ff_hot
+     - -0.41
+     - -0.72
+     - 26
+     - 19
+     - 47
+     - -0.011 to 0.597
 
 While overloaded, both OTAs run into their rails (y1p reached 0.008 V in the positive run at tt
 and 1.801 V in the negative one), and no retimed code differed from its latches. After the return the codes stay at full
-scale for another 16 to 18 clocks while integrator 1 unwinds, undershoot for a few clocks, and
-integrator 2 settles within 14 to 28 clocks. At ff_hot it rings once more up to 1.67 V before it
-stays in range. The same behaviour follows every calibration, since the integrators are
+scale for another 16 to 19 clocks while integrator 1 unwinds, undershoot for a few clocks, and
+integrator 2 is back in range within 14 to 28 clocks. At ff_hot it rings once more, up to 1.67 V
+in the positive run, before it stays in range, and a decimator's output settles within 33 to 47
+clocks of the return. The same behaviour follows every calibration, since the integrators are
 released at cal_done with the input already applied.
 
 Input-referred offset
