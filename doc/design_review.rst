@@ -366,15 +366,19 @@ bank has been merged and CI has run on the result.
      - Every bench fed the references through 50 ohm, and nothing stated the source impedance
        and decoupling that the IP needs.
      - The datasheet states them from loop_dc runs with VREFP, VREFN, VQP and VQN through a
-       stated impedance, with and without decoupling at the pins.
+       stated impedance, with and without decoupling at the pins: at most 150 ohm each at DC
+       (+0.081 %FS at 0.40 V against 50 ohm, +0.70 %FS at 1 kohm), set by the DAC's steady
+       3.2 uA, and no decoupling needed (20 pF at each pin moved the 1 kohm run by 0.02 %FS).
      - ``make ref-impedance`` (``loop_ref`` in ``benches/records.toml``), recorded in
        ``doc/records.rst``
    * - D7
      - moderate
      - The y2 rows start at clock 52 and hide a 2.6 VFS start-up overload at 0.40 V, which
        recurs at every recalibration, and overload recovery was never measured.
-     - The datasheet states the clocks from an input step to 1.2 VFS and back until the codes
-       track again, measured by ``mekloop.measure.tracking_clock``.
+     - The datasheet states the clocks from 16 clocks at 1.2 VFS back to 0.67 VFS: integrator 2
+       is back in range within 14 to 28 clocks, the codes leave full scale within 16 to 19, and
+       a 31-code sinc2 decimator is within 3 %FS after 33 to 47 (``mekloop/post.py``,
+       ``mekloop.measure.decimator_settling``).
      - ``make overload`` (``benches/loop_overload.sp``), recorded in ``doc/records.rst``;
        ``tests/test_measure.py``, ``tests/test_post.py``
    * - D8
