@@ -138,11 +138,11 @@ outside CI and recorded in ``doc/crossings.rst``. Calibration was run with VCM a
 The references carry steady currents whatever the code: VREFP sources about 3.2 uA into the DAC,
 VREFN sinks as much, and the ladder draws 4.0 uA from VQP into VQN. A source resistance lowers
 VREFP and raises VREFN by that current, which narrows the DAC's full scale and shows as a gain
-error. At 150 ohm on each reference the mean code at 0.40 V moved by +0.081 %FS against 50 ohm,
-near a fifth of dc_tracking's 0.5 %FS, and at 1 kohm by +0.70 %FS, past it. Decoupling neither
-relaxes this nor is needed: at 1 kohm the runs with and without 20 pF at each pin agreed within
-0.02 %FS. These are ``make ref-impedance`` runs at tt of 2026-12-22 on the schematic with the
-extracted quantizer, listed in ``doc/records.rst``.
+error. At 150 ohm on each reference the mean code at 0.40 V moved by +0.081 %FS against 50 ohm
+at tt and +0.098 %FS at ss_cold, about a fifth of dc_tracking's 0.5 %FS, and at 1 kohm by
++0.70 %FS at tt, past it. Decoupling neither relaxes this nor is needed: at 1 kohm the runs with
+and without 20 pF at each pin agreed within 0.02 %FS. These are ``make ref-impedance`` runs of
+2026-12-22 on the schematic with the extracted quantizer, listed in ``doc/records.rst``.
 
 Signal and timing
 -----------------

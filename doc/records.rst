@@ -65,11 +65,41 @@ drop of each pin over the same window.
      - +0.716
      - 3.251
      - 3.963
+   * - ss_cold
+     - 50
+     - none
+     - 0.0326
+     - 0
+     - 0.194
+     - 0.244
+   * - ss_cold
+     - 150
+     - none
+     - 0.130
+     - +0.098
+     - 0.584
+     - 0.730
+   * - ff_hot
+     - 50
+     - none
+     - 0.0163
+     - 0
+     - 0.138
+     - 0.166
+   * - ff_hot
+     - 150
+     - none
+     - 0.0163
+     - 0
+     - 0.416
+     - 0.497
 
-Every run calibrated to code 6 at clock 37, and no clock of any window had a retimed code that
-its latches did not hold. The 128-clock triangle leaves up to about 0.07 %FS of quantization
-residue, so a change below that is not resolved, and 50 to 150 ohm moved the mean code by
-+0.081 %FS against +0.075 computed from the pins' drops.
+Every run calibrated at clock 37, to code 6 at tt, 15 at ss_cold and 0 at ff_hot, and no clock
+of any window had a retimed code that its latches did not hold. The 128-clock triangle leaves up
+to about 0.07 %FS of quantization residue, so a change below that is not resolved. From 50 to
+150 ohm the mean code moved by +0.081 %FS at tt and +0.098 %FS at ss_cold, against +0.075 and
++0.087 computed from the pins' drops, and at ff_hot, where the drops are smallest (+0.062
+computed), not at all.
 
 The IP therefore needs VREFP, VREFN, VQP and VQN each from a source of at most 150 ohm at DC,
 which keeps the references' own share of the DC error near 0.1 %FS at 0.40 V (0.16 %FS at full
