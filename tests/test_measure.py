@@ -7,9 +7,12 @@ from mekloop.measure import (
     logic_levels,
     power_uw,
     read_columns,
+    settled_index,
     sinc2_mean,
     sinc2_weights,
     sqndr_db,
+    decimator_settling,
+    full_scale_run,
     tracking_error_pct,
 )
 
@@ -159,3 +162,73 @@ def test_read_columns(tmp_path):
         read_columns(garbled, 2)
     with pytest.raises(MeasurementError):
         read_columns(tmp_path / "missing.txt", 2)
+
+
+# overload recovery
+
+
+def test_settled_index_is_the_start_of_the_last_good_run():
+    assert settled_index([False, True, False, True, True, True], 3) == 3
+    assert settled_index([True] * 5, 5) == 0
+    with pytest.raises(MeasurementError):
+        settled_index([True, True, False], 1)
+    with pytest.raises(MeasurementError):
+        settled_index([False, True, True], 3)
+    with pytest.raises(MeasurementError):
+        settled_index([], 1)
+
+
+def tracking_record(stuck, clocks=80, top=1.0):
+    """`stuck` clocks of the top code, then codes 1/3 and 1 in turn (mean 2/3)."""
+    return np.array([top] * stuck + [1.0 / 3.0, 1.0] * ((clocks - stuck) // 2))
+
+
+def test_decimator_settling_known_answer():
+    # The first triangle with no stuck code ends 30 clocks after the last
+    # stuck clock; triangles with a stuck code at their far end, weight
+    # 1/256, lie within 3 %FS of 2/3 already.
+    for stuck in (4, 10, 20):
+        clock = decimator_settling(tracking_record(stuck), 2 / 3)
+        assert stuck + 24 <= clock <= stuck + 30
+
+
+def test_decimator_settling_sign_and_size_of_the_target():
+    values = tracking_record(10, top=-1.0)
+    assert decimator_settling(values, 2 / 3) <= 40
+    with pytest.raises(MeasurementError):
+        decimator_settling(values, -2 / 3)
+    with pytest.raises(MeasurementError):
+        decimator_settling(values, 1 / 3)
+
+
+def test_decimator_settling_a_tolerance_twice_as_wide_settles_sooner():
+    # a ramp away from the target: 0.5 %FS a clock, settling at 1 %FS
+    values = 2 / 3 + np.concatenate([0.005 * np.arange(40, 0, -1), np.zeros(60)])
+    tight = decimator_settling(values, 2 / 3, tolerance=0.03)
+    loose = decimator_settling(values, 2 / 3, tolerance=0.06)
+    assert loose < tight
+
+
+def test_decimator_settling_refuses_short_garbled_or_unsettled_records():
+    with pytest.raises(MeasurementError):
+        decimator_settling(np.full(30, 2 / 3), 2 / 3)
+    with pytest.raises(MeasurementError):
+        decimator_settling(np.full(37, 2 / 3), 2 / 3)
+    assert decimator_settling(np.full(38, 2 / 3), 2 / 3) == 30
+    values = np.full(60, 2 / 3)
+    values[20] = np.nan
+    with pytest.raises(MeasurementError):
+        decimator_settling(values, 2 / 3)
+    with pytest.raises(MeasurementError):
+        decimator_settling(np.full(60, 2 / 3), float("nan"))
+    with pytest.raises(MeasurementError):
+        decimator_settling(np.ones(80), 2 / 3)
+
+
+def test_full_scale_run_either_sign():
+    assert full_scale_run(tracking_record(7), 1.0) == 7
+    assert full_scale_run(tracking_record(12, top=-1.0), -1.0) == 12
+    assert full_scale_run(tracking_record(12, top=-1.0), 1.0) == 0
+    for values in ([], [1.0, np.nan], [1.0, 1.0]):
+        with pytest.raises(MeasurementError):
+            full_scale_run(values, 1.0)
