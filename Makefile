@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 
-.PHONY: all layout plots demo test pytest signoff design tables crossings model-records
+.PHONY: all layout plots demo test pytest signoff design tables crossings model-records stress
 
 all: rtl layout
 
@@ -89,3 +89,13 @@ model-records: rtl layout
 	status=0; \
 	$(PYTHON) model/records.py $(RECORDS)/blocks/spec/model/tt $(RECORDS) --plots doc/plots > $(RECORDS)/records.log 2>&1 || status=1; \
 	cat $(RECORDS)/records.log; exit $$status
+
+# The quantizer stress deck, outside CI: the extracted quantizer with the DAC as
+# load runs 1024 clocks at typical with the loop benches' simulator options,
+# its input dithered around the lower comparator's trip point at code 001.
+# It fails unless every retimed code equals what the SR latches held.
+STRESS := build/stress
+stress: layout
+	mkdir -p $(STRESS)
+	$(SIGNOFF) sim benches/stress.toml quant_stress --corner tt -j 1 --out $(STRESS) | tee $(STRESS)/stress.log
+	grep -q "retime_errors=0$$" $(STRESS)/stress.log

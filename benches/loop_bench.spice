@@ -1,12 +1,7 @@
 * mekloop loop benches: supplies, references, clock, reset and loads
 
-* simulator
-* KLU, device bypass and no step limit, because the loop runs are the
-* project's longest. Bypass alone took a 19-clock run from 57 s to 44 s.
-* Gear integration, because with the trapezoidal rule a flip-flop's latch
-* could flip inside one long step unseen by the truncation check. ngspice
-* holds trtol at 1 while XSPICE devices are present.
-.options klu bypass=1 method=gear
+* simulator, shared with the quantizer stress deck
+.include benches/loop_options.spice
 
 * supply
 * The bench's drivers run from their own supply, so power counts the IP alone.

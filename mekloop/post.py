@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from mekloop.measure import (
+    LOGIC_MARGIN,
     MeasurementError,
     code_values,
     logic_levels,
@@ -29,6 +30,14 @@ SINE_TONE_BIN = 2
 BAND_BIN = 8
 COLUMNS = ("d0", "d1", "d2", "cal_done", "b0", "b1", "b2", "b3", "ql", "qm", "qh")
 LATCHES = (("d0", "ql"), ("d1", "qm"), ("d2", "qh"))
+
+# record layout shared with benches/quant_stress.sp
+TS = 156.25e-9
+STRESS_COLUMNS = ("d0", "d1", "d2", "ql", "qm", "qh")
+STRESS_FIRST_FALL = 88.625e-9
+STRESS_SKIP = 8
+LATCH_LEAD = 10e-9
+FLOP_SETTLE = 5e-9
 
 
 def clock_samples(folder, vdd):
@@ -130,15 +139,63 @@ def loop_sine(folder, vdd):
         print(f"code{code}_count = {int(np.count_nonzero(np.isclose(values, level)))}")
 
 
+def retime_mismatches(time, flops, latches, vdd, first_fall, skip):
+    """Clocks whose retimed code departs from what the SR latches held before its falling edge.
+
+    The latches are read LATCH_LEAD before falling edge k. Every sample of the
+    flip-flops from FLOP_SETTLE after that edge up to the next falling edge must
+    then lie on the same side, within the logic margin of its rail.
+    Returns (clocks checked, clocks in error, clocks at each code).
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("record time must rise")
+    clocks = int(np.floor((time[-1] - first_fall) / TS))
+    if clocks <= skip + 1:
+        raise MeasurementError(f"record holds {clocks} clocks, more than {skip + 1} needed")
+    high_level = (1 - LOGIC_MARGIN) * vdd
+    low_level = LOGIC_MARGIN * vdd
+    errors = 0
+    codes = np.zeros(len(flops) + 1, dtype=int)
+    for k in range(skip, clocks):
+        fall = first_fall + k * TS
+        read = int(np.searchsorted(time, fall - LATCH_LEAD))
+        held = [int(logic_levels([latch[read]], vdd)[0]) for latch in latches]
+        first, stop = np.searchsorted(time, [fall + FLOP_SETTLE, fall + TS], side="right")
+        if stop <= first:
+            raise MeasurementError(f"no flip-flop samples in clock {k}")
+        wrong = False
+        for flop, bit in zip(flops, held):
+            part = np.asarray(flop[first:stop], dtype=float)
+            wrong |= bool(np.any(part <= high_level) if bit else np.any(part >= low_level))
+        errors += wrong
+        codes[sum(held)] += 1
+    return clocks - skip, errors, codes
+
+
+def quant_stress(folder, vdd):
+    time, columns = read_columns(Path(folder) / "stress.txt", len(STRESS_COLUMNS))
+    record = dict(zip(STRESS_COLUMNS, columns))
+    flops = [record[flop] for flop, _ in LATCHES]
+    latches = [record[latch] for _, latch in LATCHES]
+    clocks, errors, codes = retime_mismatches(time, flops, latches, vdd, STRESS_FIRST_FALL, STRESS_SKIP)
+    print(f"stress_clocks = {clocks}")
+    for code, count in enumerate(codes):
+        print(f"latched_code{code}_clocks = {count}")
+    print(f"retime_errors = {errors}")
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("loop_dc", "loop_sine"):
-        print("usage: python3 -m mekloop.post loop_dc|loop_sine", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("loop_dc", "loop_sine", "quant_stress"):
+        print("usage: python3 -m mekloop.post loop_dc|loop_sine|quant_stress", file=sys.stderr)
         return 2
     try:
         folder = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         if argv[1] == "loop_dc":
             loop_dc(folder, vdd, float(os.environ["SIGNOFF_VIN"]))
+        elif argv[1] == "quant_stress":
+            quant_stress(folder, vdd)
         else:
             loop_sine(folder, vdd)
     except (KeyError, ValueError, MeasurementError) as error:

@@ -129,3 +129,64 @@ def test_loop_sine_counts_each_code(tmp_path, monkeypatch, capsys):
     assert len(set(expected)) > 1
     for code in range(4):
         assert f"code{code}_count = {expected[code]}" in out
+
+
+def write_stress(folder, latched, flips=(), vdd=1.8, per_clock=32):
+    """A stress.txt as benches/quant_stress.sp writes it, on a Ts/32 grid.
+
+    latched[k] is the SR latches' code just before falling edge k, at
+    STRESS_FIRST_FALL + k Ts; the flip-flops show it from that edge on. A
+    (clock, sample) in `flips` turns d0 over for that one sample.
+    """
+    step = TS / per_clock
+    rows = []
+    for j in range(len(latched) * per_clock):
+        t = j * step
+        clock = int(np.floor((t - post.STRESS_FIRST_FALL) / TS))
+        held = latched[min(clock + 1, len(latched) - 1)]
+        shown = latched[clock] if clock >= 0 else 0
+        flops = [shown >= 1, shown >= 2, shown >= 3]
+        if any(j == k * per_clock + s for k, s in flips):
+            flops[0] = not flops[0]
+        latches = [held >= 1, held >= 2, held >= 3]
+        row = []
+        for bit in flops + latches:
+            row += [t, vdd * bit]
+        rows.append(row)
+    np.savetxt(folder / "stress.txt", rows)
+
+
+def test_quant_stress_counts_flipped_clocks(tmp_path, monkeypatch, capsys):
+    latched = [1, 0, 1, 1, 1, 2, 1, 0] * 8
+    write_stress(tmp_path, latched)
+    assert run(monkeypatch, tmp_path, "quant_stress") == 0
+    out = capsys.readouterr().out
+    assert "retime_errors = 0" in out
+    assert f"stress_clocks = {len(latched) - 1 - post.STRESS_SKIP}" in out
+
+    # one sample late in clock 20 and two in clock 30 make two clocks in error
+    write_stress(tmp_path, latched, flips=((20, 25), (30, 10), (30, 11)))
+    assert run(monkeypatch, tmp_path, "quant_stress") == 0
+    assert "retime_errors = 2" in capsys.readouterr().out
+
+
+def test_quant_stress_counts_codes(tmp_path, monkeypatch, capsys):
+    latched = [1] * 30 + [0] * 10 + [3] * 4
+    write_stress(tmp_path, latched)
+    assert run(monkeypatch, tmp_path, "quant_stress") == 0
+    out = capsys.readouterr().out
+    assert "latched_code0_clocks = 10" in out
+    assert "latched_code1_clocks = 22" in out
+    assert "latched_code3_clocks = 3" in out
+
+
+def test_quant_stress_refuses_bad_records(tmp_path, monkeypatch):
+    latched = [1, 0] * 20
+    write_stress(tmp_path, latched, vdd=0.9)
+    assert run(monkeypatch, tmp_path, "quant_stress") == 1
+    write_stress(tmp_path, latched[:6])
+    assert run(monkeypatch, tmp_path, "quant_stress") == 1
+    (tmp_path / "stress.txt").write_text("0 1 0 1\n")
+    assert run(monkeypatch, tmp_path, "quant_stress") == 1
+    (tmp_path / "stress.txt").unlink()
+    assert run(monkeypatch, tmp_path, "quant_stress") == 1
