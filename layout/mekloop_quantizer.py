@@ -179,7 +179,6 @@ KIT = {
     "nor3_1": (1.84, {"C": (0.255, 1.16, 0.255), "B": (0.71, 1.7, 0.71), "Y": (1.23, 1.0, 1.23),
                       "A": (1.64, 1.5, 1.64)}),
     "nand2b_1": (2.3, {"A_N": (0.265, 1.195, 0.265), "B": (0.85, 1.195, 0.85), "Y": (1.985, 1.2, 1.985)}),
-    "dfxtp_1": (7.36, {"CLK": (0.265, 1.3, 0.265), "D": (1.51, 0.95, 1.51), "Q": (7.05, 1.9, 7.05)}),
     "tapvpwrvgnd_1": (0.46, {}),
 }
 
@@ -449,15 +448,51 @@ def matrix(x0, n_row, p_row):
     return x
 
 
+# retiming flip-flops
+# Each flip-flop is drawn from single devices like the matrix, NMOS in the
+# bottom row and PMOS above, joined through the channel. A transmission
+# gate's two devices share a column where its NMOS gate (cb) has the lower
+# track; the two gates switched the other way round get a column each, so
+# no two gate straps meet.
+
+RETIME = (
+    ((("vss", "clk", "cb"), 0.65), (("vdd", "clk", "cb"), 1.0)),
+    ((("vss", "cb", "c"), 0.65), (("vdd", "cb", "c"), 1.0)),
+    ((("d", "cb", "m"), 0.42), (("d", "c", "m"), 0.42)),
+    ((("vss", "m", "mb"), 0.42), (("vdd", "m", "mb"), 0.42)),
+    ((("vss", "mb", "mf"), 0.42), (("vdd", "mb", "mf"), 0.42)),
+    ((("mf", "c", "m"), 0.42), None),
+    (None, (("mf", "cb", "m"), 0.42)),
+    ((("mb", "c", "s"), 0.65), None),
+    (None, (("mb", "cb", "s"), 0.65)),
+    ((("vss", "s", "q"), 0.65), (("vdd", "s", "q"), 1.0)),
+    ((("vss", "q", "sf"), 0.42), (("vdd", "q", "sf"), 0.42)),
+    ((("sf", "cb", "s"), 0.42), (("sf", "c", "s"), 0.42)),
+)
+RETIME_LOCAL = ["cb", "c", "m", "mb", "mf", "s", "sf"]
+
+
+def retime(x0, n_row, p_row):
+    x = x0
+    for name, d, q in (("f0", "ql", "d0"), ("f1", "qm", "d1"), ("f2", "qh", "d2")):
+        net = {k: f"{name}.{k}" for k in RETIME_LOCAL}
+        net.update(d=d, q=q, clk="clkn", vss="vss", vdd="vdd")
+        for n_device, p_device in RETIME:
+            for row, device, rail in ((n_row, n_device, "vss"), (p_row, p_device, "vdd")):
+                if device:
+                    nets, w = device
+                    row.device(x, w, 0.15, [net[k] for k in nets], rail=(rail,))
+            x += 1.7
+    n_row.implant("nsdm", x0, x - 1.7 + 0.73)
+    p_row.implant("psdm", x0, x - 1.7 + 0.73)
+    return x
+
+
 def logic(x0, p_row):
-    """Clock buffers, retiming flip-flops and the one-hot decoder."""
+    """Clock buffers and the one-hot decoder."""
     cells = (("tapvpwrvgnd_1", {}),
              ("clkinv_1", {"A": "clk", "Y": "clkn"}), ("clkinv_1", {"A": "clkn", "Y": "clkp"}),
              ("clkinv_1", {"A": "clkp", "Y": "clkd"}), ("clkinv_2", {"A": "clkd", "Y": "clkc"}),
-             ("dfxtp_1", {"CLK": "clkn", "D": "ql", "Q": "d0"}),
-             ("tapvpwrvgnd_1", {}),
-             ("dfxtp_1", {"CLK": "clkn", "D": "qm", "Q": "d1"}),
-             ("dfxtp_1", {"CLK": "clkn", "D": "qh", "Q": "d2"}),
              ("tapvpwrvgnd_1", {}),
              ("nor3_1", {"A": "d0", "B": "d1", "C": "d2", "Y": "o0"}), ("inv_1", {"A": "o0", "Y": "o0n"}),
              ("nor2_1", {"A": "d1", "B": "d2", "Y": "n12"}), ("nand2_1", {"A": "d0", "B": "n12", "Y": "o1n"}),
@@ -487,6 +522,8 @@ RIGHT = {net: 3 + i for i, net in enumerate(TAPS)}
 RIGHT.update({f"o{k}": 11 + k for k in range(4)})
 RIGHT.update({f"o{k}n": 15 + k for k in range(4)})
 RIGHT.update({"clk": 19, "clkd": 20, "n12": 21})
+for name in ("f0", "f1", "f2"):
+    RIGHT.update({f"{name}.{net}": 22 + i for i, net in enumerate(RETIME_LOCAL)})
 
 
 def main(path):
@@ -519,6 +556,7 @@ def main(path):
     x = matrix(x, n_row, p_row)
     matrix_end = x
     ladder(matrix_start + 8, kit_y + 5.2, track_y, drops)
+    x = retime(x + 1.2, n_row, p_row)
     x = logic(x + 1.2, p_row) + 0.6
 
     # rails, wells and the channel

@@ -86,6 +86,52 @@ xsqn rn q vss vss vdd vdd qn sky130_fd_sc_hd__nand2_1
 .ends mekloop_quantizer_comparator
 
 
+* Retiming flip-flop, on the rising edge of clk
+* A static master-slave flip-flop: transmission gates, with a plain inverter
+* and a transmission gate closing each latch, so every node is driven at all
+* times. The kit's dfxtp_1 held its slave through a clocked-inverter stack
+* whose middle node floated, and ngspice let that latch flip inside one long
+* time step. The latches' own devices are of minimum size.
+.subckt mekloop_quantizer_retime d clk q vdd vss
+
+* local clock phases
+* Own inverters, so each flip-flop adds one gate to clkn and none to clkp,
+* whose edges time the comparators' sampling switches. They are sized as the
+* output stage, because each phase runs through the channel to six gates
+* (about 20 fF on the drawn core).
+xcbn cb clk vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xcbp cb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcn c cb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xcp c cb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* master, transparent while clk is low
+xmin d cb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmip d c m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbn mb m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmbp mb m vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfn mf mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfp mf mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkn mf c m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmkp mf cb m vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* slave, transparent while clk is high
+* The slave's input gate is wider than the rest, because it sets the clock to
+* output delay.
+xsin mb c s vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xsip mb cb s vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xsfn sf q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsfp sf q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xskn sf cb s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xskp sf c s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* output
+* The drive of dfxtp_1's output stage, for the DAC switch drivers, the
+* decoder and about 40 fF of wiring.
+xqn q s vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xqp q s vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends mekloop_quantizer_retime
+
+
 .subckt mekloop_quantizer vinp vinn clk d0 d1 d2 vqp vqn vdd vss
 
 * clock buffers
@@ -127,9 +173,9 @@ xcm vinp vinn rpm rnm clkc clkn clkp qm vdd vss mekloop_quantizer_comparator
 xch vinp vinn rph rnh clkc clkn clkp qh vdd vss mekloop_quantizer_comparator
 
 * retiming flip-flops
-xf0 clkn ql vss vss vdd vdd d0 sky130_fd_sc_hd__dfxtp_1
-xf1 clkn qm vss vss vdd vdd d1 sky130_fd_sc_hd__dfxtp_1
-xf2 clkn qh vss vss vdd vdd d2 sky130_fd_sc_hd__dfxtp_1
+xf0 ql clkn d0 vdd vss mekloop_quantizer_retime
+xf1 qm clkn d1 vdd vss mekloop_quantizer_retime
+xf2 qh clkn d2 vdd vss mekloop_quantizer_retime
 
 * one-hot decoder
 * The highest set bit wins, so the four non-thermometer states still give
