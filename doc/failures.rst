@@ -372,6 +372,43 @@ Loop
        their highest gain, so the loop filter's slowest pole lies near 120 Hz.
      - The FFT doubles once more, to 2^20 clocks, when the tail needs it.
      - ``make crossings``, ``ota_loop`` at ff_hot_highrc
+   * - Attempt seven: the stress deck of attempt six, now committed (``benches/quant_stress.sp``,
+       ``make stress``), counted with the kit flip-flop 11 clocks in 323 with the trapezoidal
+       rule at trtol 1 on the extracted quantizer, none with gear, and 2 in 323 with gear on
+       the schematic quantizer. The deck first searches the lower comparator's trip point at
+       code 001 in 14 halvings with the code held, then lets the code run free with the input
+       there and a dither of +-1.5 mV at 6.4 MHz / 61.8 on top.
+     - The kit cell's static slave, as in attempts five and six.
+     - The quantizer's own retiming flip-flop (``mekloop_quantizer_retime``), a static
+       master-slave flip-flop whose latches close through a plain inverter and a transmission
+       gate, so that no node floats. A TSPC cell was the other candidate. On the schematic
+       quantizer both counted 0 in 323 clocks, with gear at the default chgtol and at 1e-13,
+       with the same time points (96520 and 97723 at the default, 31179 and 31011 at 1e-13);
+       the TSPC ran 14% cheaper at 1e-13 (88 s against 102 s). We kept the static cell,
+       because the TSPC holds its output stage and its precharged node on floating nodes for
+       half a clock.
+     - Stress deck at tt, 332 clocks: the kit cell extracted with the trapezoidal rule and
+       with gear, and the kit cell, the TSPC and the static cell on the schematic with gear at
+       the default chgtol and at 1e-13 (runs of 2026-12-22)
+   * - With the own flip-flop and chgtol 1e-12 the stress deck lost one clock in 1023: d0 fell
+       about 20 ns after a rising edge while the lower comparator's latch held 1. The deck's
+       search put the trip point at -496.0 mV, against -498.0 to -498.3 mV from the default up to
+       5e-13, and with the TSPC on the schematic at -508 mV, where 13 clocks even set the middle
+       comparator.
+     - The truncation check holds every charge under chgtol to reltol x chgtol. At 1e-12 that
+       covers every node of the comparators and flip-flops, and the steps grow through a
+       regeneration until the discretised latch finds its other state, as in attempt five,
+       now in a static latch.
+     - The loop benches and the stress deck share ``benches/loop_options.spice``, at chgtol
+       5e-13. Over 1023 clocks at tt the stress deck counted 0 at 1e-13 (656 s, trip point
+       -498.06 mV), 0 at 3e-13 (521 s, -498.00 mV) and 0 at 5e-13 (401 s, -498.00 mV).
+       ``loop_dc`` at tt (vin = 0.013) read 0.0143, 0.0143 and 0.0345 %FS at the three
+       settings, with no retime error. Removing the second buffer inverter from each side of
+       the SR latches (a NOR latch after one inverter) left the stress deck's time points as
+       they were (31740 against 31179 on the schematic at 1e-13), so the buffers stay.
+     - Stress deck at tt, 1032 clocks, extracted, at chgtol 1e-13, 3e-13, 5e-13 and 1e-12;
+       the TSPC at 1e-12 on the schematic; ``loop_dc`` at tt, vin = 0.013, at each setting
+       (runs of 2026-12-22)
 
 Quantizer
 ---------
@@ -427,6 +464,17 @@ Quantizer
      - Probe names built at run time were not renamed for the extracted netlist.
      - Literal probe names.
      - ``quant_codes``, extracted
+   * - The own retiming flip-flop, drawn with minimum devices, took 2.46 ns from the falling
+       clock edge to its output against 1.43 ns for the kit's dfxtp_1.
+     - Each local clock phase runs through the channel to six gates, about 20 fF, and the
+       slave's node carries 13 fF.
+     - Local clock inverters and the slave's input gate sized as the output stage (0.65 um
+       NMOS, 1 um PMOS): 1.99 ns.
+     - ``quant_retime``, extracted, tt
+   * - ``quant_retime``'s first run printed no figure (testbench error).
+     - The supply's vector was read before the transient had started.
+     - It is read at the first stop.
+     - ``quant_retime``, tt
 
 Loop model
 ----------
