@@ -96,6 +96,5 @@ model-records: rtl layout
 # It fails unless every retimed code equals what the SR latches held.
 STRESS := build/stress
 stress: layout
-	mkdir -p $(STRESS)
-	$(SIGNOFF) sim benches/stress.toml quant_stress --corner tt -j 1 --out $(STRESS) | tee $(STRESS)/stress.log
-	grep -q "retime_errors=0$$" $(STRESS)/stress.log
+	$(SIGNOFF) sim benches/stress.toml quant_stress --corner tt -j 1 --out $(STRESS) | tee $(STRESS).log
+	grep -q "retime_errors=0$$" $(STRESS).log

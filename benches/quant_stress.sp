@@ -107,6 +107,9 @@ delete all
 * stress run
 * The code runs free, with the input at the trip point and the dither on
 * top, so most clocks hold d0 = 1 while the lower comparator decides slowly.
+* The dither's period is 61.8 clocks, so its phase at the sampling instants
+* never repeats and a clock every few dozen falls within tens of microvolts
+* of the trip point.
 * The records are read on a grid of Ts/32; the step limit stays at the loop
 * benches' Ts/4.
 let half = (ideal + (lo + hi) / 2) / 2

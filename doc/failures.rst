@@ -401,14 +401,17 @@ Loop
        now in a static latch.
      - The loop benches and the stress deck share ``benches/loop_options.spice``, at chgtol
        5e-13. Over 1023 clocks at tt the stress deck counted 0 at 1e-13 (656 s, trip point
-       -498.06 mV), 0 at 3e-13 (521 s, -498.00 mV) and 0 at 5e-13 (401 s, -498.00 mV).
-       ``loop_dc`` at tt (vin = 0.013) read 0.0143, 0.0143 and 0.0345 %FS at the three
-       settings, with no retime error. Removing the second buffer inverter from each side of
+       -498.06 mV), 0 at 3e-13 (521 s, -498.00 mV) and 0 at 5e-13 (397 s in ``make stress``,
+       -498.00 mV, 248 clocks at code 000 and 775 at 001), and
+       at 5e-13 also 0 at ss_cold and at ff_hot. ``loop_dc`` at tt (vin = 0.013) read 0.0143,
+       0.0143 and 0.0345 %FS at the three settings, with no retime error. Started side by
+       side with a worktree of f3e5339 (kit flip-flops, gear at the default chgtol), its
+       transistor loop took 115 s of CPU time against 420 s, 0.67 s a clock against 2.44 s. Removing the second buffer inverter from each side of
        the SR latches (a NOR latch after one inverter) left the stress deck's time points as
        they were (31740 against 31179 on the schematic at 1e-13), so the buffers stay.
-     - Stress deck at tt, 1032 clocks, extracted, at chgtol 1e-13, 3e-13, 5e-13 and 1e-12;
-       the TSPC at 1e-12 on the schematic; ``loop_dc`` at tt, vin = 0.013, at each setting
-       (runs of 2026-12-22)
+     - Stress deck, 1032 clocks, extracted, at tt with chgtol 1e-13, 3e-13, 5e-13 and 1e-12
+       and at ss_cold and ff_hot with 5e-13, ``make stress`` at tt; the TSPC at 1e-12 on the schematic; ``loop_dc``
+       at tt, vin = 0.013, at each setting, and side by side with f3e5339 (runs of 2026-12-22)
 
 Quantizer
 ---------
