@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 include rtl/rtl.mk
 
-.PHONY: all layout plots demo test pytest signoff design tables crossings model-records ref-impedance overload offset
+.PHONY: all layout plots demo test pytest signoff design tables crossings model-records ref-impedance overload offset stress
 
 all: rtl layout
 
@@ -123,3 +123,12 @@ offset: rtl layout
 	mkdir -p $(OFFSET)
 	-$(SIGNOFF) sim signoff/mekloop.toml ota_offset --corner tt,ss_cold,ff_hot -j 1 --out $(OFFSET)/runs > $(OFFSET)/runs.log 2>&1
 	$(PYTHON) -m mekloop.records offset $(OFFSET)/runs
+
+# The quantizer stress deck, outside CI: the extracted quantizer with the DAC as
+# load runs 1024 clocks at typical with the loop benches' simulator options,
+# its input dithered around the lower comparator's trip point at code 001.
+# It fails unless every retimed code equals what the SR latches held.
+STRESS := build/stress
+stress: layout
+	$(SIGNOFF) sim benches/stress.toml quant_stress --corner tt -j 1 --out $(STRESS) | tee $(STRESS).log
+	grep -q "retime_errors=0$$" $(STRESS).log

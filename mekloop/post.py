@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from mekloop.measure import (
+    LOGIC_MARGIN,
     MeasurementError,
     code_values,
     decimator_settling,
@@ -40,6 +41,14 @@ OVERLOAD_START = 52
 OVERLOAD_BACK = 68
 Y2_LOW = 0.28
 Y2_HIGH = 1.52
+
+# record layout shared with benches/quant_stress.sp
+TS = 156.25e-9
+STRESS_COLUMNS = ("d0", "d1", "d2", "ql", "qm", "qh")
+STRESS_FIRST_FALL = 88.625e-9
+STRESS_SKIP = 8
+LATCH_LEAD = 10e-9
+FLOP_SETTLE = 5e-9
 
 
 def clock_samples(folder, vdd):
@@ -185,8 +194,54 @@ def loop_overload(folder, vdd, vin, vover):
     print(f"decimator_clocks = {decimator_settling(after, vin / VFS)}")
 
 
+def retime_mismatches(time, flops, latches, vdd, first_fall, skip):
+    """Clocks whose retimed code departs from what the SR latches held before its falling edge.
+
+    The latches are read LATCH_LEAD before falling edge k. Every sample of the
+    flip-flops from FLOP_SETTLE after that edge up to the next falling edge must
+    then lie on the same side, within the logic margin of its rail.
+    Returns (clocks checked, clocks in error, clocks at each code).
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("record time must rise")
+    clocks = int(np.floor((time[-1] - first_fall) / TS))
+    if clocks <= skip + 1:
+        raise MeasurementError(f"record holds {clocks} clocks, more than {skip + 1} needed")
+    high_level = (1 - LOGIC_MARGIN) * vdd
+    low_level = LOGIC_MARGIN * vdd
+    errors = 0
+    codes = np.zeros(len(flops) + 1, dtype=int)
+    for k in range(skip, clocks):
+        fall = first_fall + k * TS
+        read = int(np.searchsorted(time, fall - LATCH_LEAD))
+        held = [int(logic_levels([latch[read]], vdd)[0]) for latch in latches]
+        first, stop = np.searchsorted(time, [fall + FLOP_SETTLE, fall + TS], side="right")
+        if stop <= first:
+            raise MeasurementError(f"no flip-flop samples in clock {k}")
+        wrong = False
+        for flop, bit in zip(flops, held):
+            part = np.asarray(flop[first:stop], dtype=float)
+            wrong |= bool(np.any(part <= high_level) if bit else np.any(part >= low_level))
+        errors += wrong
+        codes[sum(held)] += 1
+    return clocks - skip, errors, codes
+
+
+def quant_stress(folder, vdd):
+    time, columns = read_columns(Path(folder) / "stress.txt", len(STRESS_COLUMNS))
+    record = dict(zip(STRESS_COLUMNS, columns))
+    flops = [record[flop] for flop, _ in LATCHES]
+    latches = [record[latch] for _, latch in LATCHES]
+    clocks, errors, codes = retime_mismatches(time, flops, latches, vdd, STRESS_FIRST_FALL, STRESS_SKIP)
+    print(f"stress_clocks = {clocks}")
+    for code, count in enumerate(codes):
+        print(f"latched_code{code}_clocks = {count}")
+    print(f"retime_errors = {errors}")
+
+
 def main(argv):
-    benches = ("loop_dc", "loop_sine", "loop_overload")
+    benches = ("loop_dc", "loop_sine", "loop_overload", "quant_stress")
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m mekloop.post {'|'.join(benches)}", file=sys.stderr)
         return 2
@@ -197,6 +252,8 @@ def main(argv):
             loop_dc(folder, vdd, float(os.environ["SIGNOFF_VIN"]))
         elif argv[1] == "loop_overload":
             loop_overload(folder, vdd, float(os.environ["SIGNOFF_VIN"]), float(os.environ["SIGNOFF_VOVER"]))
+        elif argv[1] == "quant_stress":
+            quant_stress(folder, vdd)
         else:
             loop_sine(folder, vdd)
     except (KeyError, ValueError, MeasurementError) as error:
