@@ -1,17 +1,17 @@
 `timescale 1ns / 1ps
 
 // Start-up RC calibration. Once rst_n has passed a two-flop synchronizer, a
-// successive-approximation search sets the 4-bit bank code from b3 down, one
-// 8-clock trial a bit: discharge the replica timer for one clock, charge it for
-// six, then clock its comparator once and keep the trial bit if the timer node
-// ended above 3/4 of VREFP. The integrators stay in reset (hold) until one
-// clock after the last decision, when cal_done rises and the timer is left
-// off.
+// successive-approximation search sets the 5-bit bank code from code[4] down,
+// one 6-clock trial a bit: discharge the replica timer for one clock, charge it
+// for four, then clock its comparator once and keep the trial bit if the timer
+// node ended above 3/4 of VREFP. The integrators stay in reset (hold) until one
+// clock after the last decision, when cal_done rises, the timer is left off and
+// the clock gate in front of this logic closes on hold.
 module mekloop_cal (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       tout,
-    output logic [3:0] code,
+    output logic [4:0] code,
     output logic       tdis,
     output logic       tchg,
     output logic       tclk,
@@ -19,12 +19,13 @@ module mekloop_cal (
     output logic       cal_done
 );
 
-    localparam int unsigned CHARGE_CLOCKS = 6;
+    localparam int unsigned CHARGE_CLOCKS = 4;
+    localparam int unsigned LAST_PHASE = CHARGE_CLOCKS + 1;
 
     logic [1:0] sync;
     logic       run_n;
     logic [2:0] phase;
-    logic [1:0] bit_index;
+    logic [2:0] bit_index;
     logic       searching;
 
     // reset synchronizer
@@ -37,11 +38,11 @@ module mekloop_cal (
 
     // search
     // The first discharge clock is the reset itself, so the first edge after
-    // release already starts the charge and the trials stay eight clocks long.
+    // release already starts the charge and the trials stay six clocks long.
     always_ff @(posedge clk or negedge run_n) begin
         if (!run_n) begin
-            code      <= 4'b1000;
-            bit_index <= 2'd3;
+            code      <= 5'b10000;
+            bit_index <= 3'd4;
             phase     <= 3'd0;
             searching <= 1'b1;
             tdis      <= 1'b1;
@@ -50,7 +51,7 @@ module mekloop_cal (
             hold      <= 1'b1;
             cal_done  <= 1'b0;
         end else if (searching) begin
-            phase <= phase + 3'd1;
+            phase <= (phase == 3'(LAST_PHASE)) ? 3'd0 : phase + 3'd1;
 
             if (phase == 3'd0) begin
                 tdis <= 1'b0;
@@ -62,15 +63,15 @@ module mekloop_cal (
                 tclk <= 1'b1;
             end
 
-            if (phase == 3'd7) begin
+            if (phase == 3'(LAST_PHASE)) begin
                 tclk <= 1'b0;
                 tdis <= 1'b1;
                 code[bit_index] <= tout;
-                if (bit_index == 2'd0) begin
+                if (bit_index == 3'd0) begin
                     searching <= 1'b0;
                 end else begin
-                    code[bit_index - 2'd1] <= 1'b1;
-                    bit_index <= bit_index - 2'd1;
+                    code[bit_index - 3'd1] <= 1'b1;
+                    bit_index <= bit_index - 3'd1;
                 end
             end
         end else begin

@@ -1,18 +1,20 @@
 `timescale 1ns / 1ps
 
-// Reset test: rst_n asserted mid-search and at pseudo-random clocks and
-// phases (fixed seed), for a few ns to a few clocks
+// Reset test: rst_n asserted mid-search, after cal_done with the clock gated
+// off, and at pseudo-random clocks and phases (fixed seed), for a few ns to a
+// few clocks
 module mekloop_cal_reset_tb;
 
     localparam real CLOCK_PERIOD = 156.25;
-    localparam integer DONE_CLOCKS = 36;
+    localparam integer DONE_CLOCKS = 33;
     localparam integer RANDOM_RESETS = 200;
     localparam integer REPORT_LIMIT = 20;
 
     logic       clk = 1'b0;
+    logic       gated_clk;
     logic       rst_n = 1'bx;
     logic       tout;
-    logic [3:0] code;
+    logic [4:0] code;
     logic       tdis;
     logic       tchg;
     logic       tclk;
@@ -26,8 +28,10 @@ module mekloop_cal_reset_tb;
     realtime release_time = 0;
     realtime done_rise = 0;
 
+    clock_gate gate (.clk(clk), .enable(hold), .scan_enable(!rst_n), .gated(gated_clk));
+
     mekloop_cal dut (
-        .clk(clk), .rst_n(rst_n), .tout(tout), .code(code), .tdis(tdis),
+        .clk(gated_clk), .rst_n(rst_n), .tout(tout), .code(code), .tdis(tdis),
         .tchg(tchg), .tclk(tclk), .hold(hold), .cal_done(cal_done)
     );
 
@@ -44,11 +48,11 @@ module mekloop_cal_reset_tb;
     always @(negedge clk) if (checking) check_outputs("clock");
 
     task automatic check_outputs(input string when);
-        logic [8:0] outputs;
+        logic [9:0] outputs;
         integer i;
         outputs = {code, tdis, tchg, tclk, hold, cal_done};
         checks = checks + 1;
-        for (i = 0; i < 9; i = i + 1)
+        for (i = 0; i < 10; i = i + 1)
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) begin
                 unknown_outputs = unknown_outputs + 1;
                 if (unknown_outputs <= REPORT_LIMIT)
@@ -58,10 +62,10 @@ module mekloop_cal_reset_tb;
     endtask
 
     // A calibration that ran to its end must have finished in time on the
-    // code of a plain run, 6 for 24.3 plates.
+    // code of a plain run, 13 for 36.3 units.
     task automatic check_restart;
         if (done_rise < release_time || done_rise - release_time > DONE_CLOCKS * CLOCK_PERIOD
-            || code !== 4'd6) begin
+            || code !== 5'd13) begin
             restart_failures = restart_failures + 1;
             if (restart_failures <= REPORT_LIMIT)
                 $display("RESTART FAIL at %0.3f ns: code %b, cal_done %b", $realtime, code, cal_done);
@@ -91,7 +95,7 @@ module mekloop_cal_reset_tb;
         real offset;
         real length;
 
-        timer.target_plates = 24.3;
+        timer.target_units = 36.3;
 
         // power-up
         #1 rst_n = 1'b0;

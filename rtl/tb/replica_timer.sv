@@ -8,18 +8,20 @@ module replica_timer (
     input  logic       tdis,
     input  logic       tchg,
     input  logic       tclk,
-    input  logic [3:0] code,
+    input  logic [4:0] code,
     output logic       tout
 );
 
     localparam real CLOCK_PERIOD = 156.25;
-    localparam real CHARGE_TIME = 6.0 * CLOCK_PERIOD;
+    localparam real CHARGE_TIME = 4.0 * CLOCK_PERIOD;
     localparam real TARGET_RC = CHARGE_TIME / $ln(4.0);
     localparam real DISCHARGE_TAU = 1.0;
     localparam real DECISION_DELAY = 2.0;
+    localparam real FIXED_UNITS = 23.0;
+    localparam integer CODES = 32;
 
-    // Plates the integrators need at the target, 24 for a nominal part (code 6)
-    real target_plates = 24.0;
+    // Units the integrators need at the target, 36 for a nominal part (code 13)
+    real target_units = 36.0;
 
     // node, in units of VREFP
     real     node = 0.0;
@@ -27,13 +29,13 @@ module replica_timer (
     realtime last_update = 0;
     logic    last_tdis = 1'bx;
     logic    last_tchg = 1'bx;
-    logic [3:0] last_code = 4'bxxxx;
+    logic [4:0] last_code = 5'bxxxxx;
     integer  crowbar_events = 0;
 
-    // The replica's trim puts the decision half a plate above the target, so
-    // the timer sees the bank half a plate smaller than the integrators do.
+    // The replica's trim puts the decision half a unit above the target, so
+    // the timer sees the bank half a unit smaller than the integrators do.
     function automatic real timer_tau(input integer bank_code);
-        return TARGET_RC * (17.5 + bank_code) / target_plates;
+        return TARGET_RC * (FIXED_UNITS - 0.5 + bank_code) / target_units;
     endfunction
 
     function automatic real crossing_time(input integer bank_code);

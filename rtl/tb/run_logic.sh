@@ -7,8 +7,8 @@ work=${1:?usage: run_logic.sh WORK_DIR}
 mkdir -p "$work"
 
 # compile
-iverilog -g2012 -o "$work/sweep.vvp" rtl/mekloop_cal.sv rtl/tb/replica_timer.sv rtl/tb/mekloop_cal_tb.sv
-iverilog -g2012 -o "$work/reset.vvp" rtl/mekloop_cal.sv rtl/tb/replica_timer.sv rtl/tb/mekloop_cal_reset_tb.sv
+iverilog -g2012 -o "$work/sweep.vvp" rtl/mekloop_cal.sv rtl/tb/clock_gate.sv rtl/tb/replica_timer.sv rtl/tb/mekloop_cal_tb.sv
+iverilog -g2012 -o "$work/reset.vvp" rtl/mekloop_cal.sv rtl/tb/clock_gate.sv rtl/tb/replica_timer.sv rtl/tb/mekloop_cal_reset_tb.sv
 
 # simulate
 vvp -n "$work/sweep.vvp" > "$work/sweep.log"
