@@ -9,8 +9,8 @@ mekloop start-up calibration, then R and C of both integrators measured inside t
 .options klu bypass=1 method=gear
 
 * row parameters
-* rc_scale shortens the clock period by its ratio, which moves the code exactly
-* as every R and C of the timer and the integrators scaled up by it would. The
+* rc_scale divides the clock period, which moves the code exactly as every R
+* and C of the timer and the integrators scaled by it would. The
 * kit's MIM density cannot be scaled from a deck: its parameters come from an
 * included file, where the first definition holds and alterparam cannot reach
 * them. ref_skew moves VCM by +1% and VREFP by -5% per unit, the two extremes
@@ -82,7 +82,7 @@ cd2 d2 0 10f
 cdone cal_done 0 10f
 
 .save v(rst_n) v(cal_done) v(inp) v(inn) i(bvinp) i(bvinn)
-+ v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3)
++ v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4)
 + v(xdut.sump) v(xdut.sumn) v(xdut.y1p) v(xdut.y1n)
 + v(xdut.xint2.sump) v(xdut.xint2.sumn) v(xdut.y2p) v(xdut.y2n)
 
@@ -102,7 +102,7 @@ meas tran t_done when v(cal_done)=0.9 rise=1
 let done_clocks = (t_done - t_release) / ts
 let last = length(time) - 1
 let vhalf = 0.5 * v(rst_n)[last]
-let cal_code = (v(xdut.b0)[last] gt vhalf) + 2 * (v(xdut.b1)[last] gt vhalf) + 4 * (v(xdut.b2)[last] gt vhalf) + 8 * (v(xdut.b3)[last] gt vhalf)
+let cal_code = (v(xdut.b0)[last] gt vhalf) + 2 * (v(xdut.b1)[last] gt vhalf) + 4 * (v(xdut.b2)[last] gt vhalf) + 8 * (v(xdut.b3)[last] gt vhalf) + 16 * (v(xdut.b4)[last] gt vhalf)
 echo "done_clocks = $&done_clocks"
 echo "cal_code = $&cal_code"
 if t_done < 38.75 * ts

@@ -32,14 +32,16 @@ vinn inn_src 0 {vcm_bench - 0.1}
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* hold high and the bank at its first trial code (8), from kit buffers
+* hold high and the bank at its first trial code (16), from kit buffers
 * 50 fF of line each, as in the modulator, and 1.5 fF of buffer drain junctions.
 xbhold vdrv vss vss vdrv vdrv hold sky130_fd_sc_hd__buf_2
-xbb3 vdrv vss vss vdrv vdrv b3 sky130_fd_sc_hd__buf_2
+xbb4 vdrv vss vss vdrv vdrv b4 sky130_fd_sc_hd__buf_2
+xbb3 vss vss vss vdrv vdrv b3 sky130_fd_sc_hd__buf_2
 xbb2 vss vss vss vdrv vdrv b2 sky130_fd_sc_hd__buf_2
 xbb1 vss vss vss vdrv vdrv b1 sky130_fd_sc_hd__buf_2
 xbb0 vss vss vss vdrv vdrv b0 sky130_fd_sc_hd__buf_2
 cwhold hold vss 51.5f
+cwb4 b4 vss 51.5f
 cwb3 b3 vss 51.5f
 cwb2 b2 vss 51.5f
 cwb1 b1 vss 51.5f
@@ -49,8 +51,8 @@ cwb0 b0 vss 51.5f
 xdac vss vss vss vrefp vrefn sump sumn vdd vss mekloop_dac
 
 * integrators
-xint1 inp inn sump sumn o1p o1n vcm b0 b1 b2 b3 hold vbp vdd vss mekloop_int1
-xint2 o1p o1n o2p o2n vcm b0 b1 b2 b3 hold vbp vdd vss mekloop_int2
+xint1 inp inn sump sumn o1p o1n vcm b0 b1 b2 b3 b4 hold vbp vdd vss mekloop_int1
+xint2 o1p o1n o2p o2n vcm b0 b1 b2 b3 b4 hold vbp vdd vss mekloop_int2
 
 * load of integrator 2: the quantizer, its clock held low so that it tracks
 vclk clk_src 0 0

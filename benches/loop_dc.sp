@@ -18,7 +18,7 @@ rinn inn_s inn 50
 .control
 * one thread a run, because threads cost a loop run 50% more CPU for 20% less time
 set num_threads=1
-save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh) v(vdd) i(vsupply) i(vrefp) i(vrefn) i(vcm) i(vqp) i(vqn)
+save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh) v(vdd) i(vsupply) i(vrefp) i(vrefn) i(vcm) i(vqp) i(vqn)
 save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
 run
@@ -65,7 +65,7 @@ echo "y2_start_low_v = $&y2p_start_min"
 echo "y2_start_low_v = $&y2n_start_min"
 echo "y2_start_high_v = $&y2p_start_max"
 echo "y2_start_high_v = $&y2n_start_max"
-linearize v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
-wrdata codes.txt v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
+linearize v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
+wrdata codes.txt v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 .endc
 .end

@@ -18,7 +18,7 @@ rinn inn_s inn 50
 .control
 * one thread a run, because threads cost a loop run 50% more CPU for 20% less time
 set num_threads=1
-save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
+save v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 
 run
@@ -40,7 +40,7 @@ echo "y2_low_v = $&y2p_min"
 echo "y2_low_v = $&y2n_min"
 echo "y2_high_v = $&y2p_max"
 echo "y2_high_v = $&y2n_max"
-linearize v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
-wrdata codes.txt v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
+linearize v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
+wrdata codes.txt v(d0) v(d1) v(d2) v(cal_done) v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.xquant.ql) v(xdut.xquant.qm) v(xdut.xquant.qh)
 .endc
 .end

@@ -3,7 +3,7 @@ model_integrators: both integrators' responses at the calibrated code, and integ
 .include spice/mekloop_int2.spice
 
 * calibrated bank code, set by model/blocks.py from model_passives
-.param code = 6
+.param code = 13
 
 * .noise fails under KLU
 .options klu=0
@@ -34,11 +34,12 @@ rinn inn_src inn 50
 vb0 b0 0 {vdd * (code - 2 * floor(code / 2))}
 vb1 b1 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vb2 b2 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
-vb3 b3 0 {vdd * floor(code / 8)}
+vb3 b3 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vb4 b4 0 {vdd * floor(code / 16)}
 vhold hold 0 0
 
 * integrator 1 with its DAC units and integrator 2's input resistors as load
-xnet1 inp inn sump1 sumn1 n1p n1n b0 b1 b2 b3 hold vdd vss mekloop_int1_network
+xnet1 inp inn sump1 sumn1 n1p n1n b0 b1 b2 b3 b4 hold vdd vss mekloop_int1_network
 xota1 sumn1 sump1 n1p n1n vcm vbp hold vdd1 vss mekloop_ota scale=2
 xdac1p dac sump1 vss mekloop_runit
 xdac2p dac sump1 vss mekloop_runit
@@ -52,7 +53,7 @@ xr2n n1n vcm vss mekloop_int2_resistor
 * integrator 2, driven from the input source, with the quantizer as load
 * The clock is held low, so the sampling switches track and the hold
 * capacitors load y2 as they do during the track phase.
-xnet2 inp inn sump2 sumn2 n2p n2n b0 b1 b2 b3 hold vdd vss mekloop_int2_network
+xnet2 inp inn sump2 sumn2 n2p n2n b0 b1 b2 b3 b4 hold vdd vss mekloop_int2_network
 xota2 sumn2 sump2 n2p n2n vcm vbp hold vdd2 vss mekloop_ota scale=1
 vclk clk_src 0 0
 rclk clk_src clk 50

@@ -16,16 +16,17 @@ rforce force 0 1k
 
 * replica timer under the logic's search
 * The bank code and the timer's controls come through the kit buffers that
-* drive them in the modulator. One trial is the logic's eight clocks:
-* discharge for one, charge for six, then the comparator clocked for one.
+* drive them in the modulator. One trial is the logic's six clocks:
+* discharge for one, charge for four, then the comparator clocked for one.
 .param ts = 156.25n
 vtdis tdis_s 0 pwl(0 {vdd} {ts} {vdd} {ts + 0.2n} 0)
-vtchg tchg_s 0 pwl(0 0 {ts} 0 {ts + 0.2n} {vdd} {7 * ts} {vdd} {7 * ts + 0.2n} 0)
-vtclk tclk_s 0 pwl(0 0 {7 * ts} 0 {7 * ts + 0.2n} {vdd})
+vtchg tchg_s 0 pwl(0 0 {ts} 0 {ts + 0.2n} {vdd} {5 * ts} {vdd} {5 * ts + 0.2n} 0)
+vtclk tclk_s 0 pwl(0 0 {5 * ts} 0 {5 * ts + 0.2n} {vdd})
 vb0 b0_s 0 0
 vb1 b1_s 0 0
 vb2 b2_s 0 0
 vb3 b3_s 0 0
+vb4 b4_s 0 0
 xbdis tdis_s 0 0 vdrv vdrv tdis sky130_fd_sc_hd__buf_2
 xbchg tchg_s 0 0 vdrv vdrv tchg sky130_fd_sc_hd__buf_2
 xbclk tclk_s 0 0 vdrv vdrv tclk sky130_fd_sc_hd__buf_2
@@ -33,7 +34,8 @@ xbb0 b0_s 0 0 vdrv vdrv b0 sky130_fd_sc_hd__buf_2
 xbb1 b1_s 0 0 vdrv vdrv b1 sky130_fd_sc_hd__buf_2
 xbb2 b2_s 0 0 vdrv vdrv b2 sky130_fd_sc_hd__buf_2
 xbb3 b3_s 0 0 vdrv vdrv b3 sky130_fd_sc_hd__buf_2
-xtimer tdis tchg tclk vdd b0 b1 b2 b3 vrefp tout vdd 0 mekloop_timer
+xbb4 b4_s 0 0 vdrv vdrv b4 sky130_fd_sc_hd__buf_2
+xtimer tdis tchg tclk vdd b0 b1 b2 b3 b4 vrefp tout vdd 0 mekloop_timer
 ctout tout 0 10f
 
 * first integrator's network, both virtual grounds held at VCM
@@ -47,7 +49,7 @@ voutn outn vcm dc 0 ac 0
 vsump sump vcm 0
 vsumn sumn vcm 0
 vhold hold 0 0
-xnet inp inn sump sumn outp outn b0 b1 b2 b3 hold vdd 0 mekloop_int1_network
+xnet inp inn sump sumn outp outn b0 b1 b2 b3 b4 hold vdd 0 mekloop_int1_network
 
 * DAC, both virtual grounds held at VCM
 vd0 d0 0 0
@@ -66,7 +68,7 @@ set forced = "$&v(force)"
 * rounding search, as rtl/mekloop_cal.sv runs it
 * The timer, its comparator and divider and the banks are simulated at the
 * corner. The logic is not: this script applies its search to the decisions.
-* Each bit from b3 down is tried on top of the bits kept so far, and kept when
+* Each bit from b4 down is tried on top of the bits kept so far, and kept when
 * the timer node ended above 3/4 of VREFP, which the NOR latch holds at tout.
 * The search state lives in shell variables, because every tran starts a new
 * plot that does not see the vectors of the last one.
@@ -74,7 +76,7 @@ set code = 0
 set supply = "$&supply"
 let searching = $forced lt 0
 if searching
-foreach weight 8 4 2 1
+foreach weight 16 8 4 2 1
   let trial = $code + $weight
   let level = (trial - 2 * floor(trial / 2)) * $supply
   alter vb0 dc = $&level
@@ -82,11 +84,13 @@ foreach weight 8 4 2 1
   alter vb1 dc = $&level
   let level = (floor(trial / 4) - 2 * floor(trial / 8)) * $supply
   alter vb2 dc = $&level
-  let level = floor(trial / 8) * $supply
+  let level = (floor(trial / 8) - 2 * floor(trial / 16)) * $supply
   alter vb3 dc = $&level
+  let level = floor(trial / 16) * $supply
+  alter vb4 dc = $&level
   set trial = "$&trial"
-  tran 5n 1.2375u
-  meas tran tout_end find v(tout) at=1.2375u
+  tran 5n 0.925u
+  meas tran tout_end find v(tout) at=0.925u
   let kept = tout_end gt $supply / 2
   echo "trial_code = $trial"
   echo "timer_high = $&kept"
@@ -108,8 +112,10 @@ let level = (floor(code / 2) - 2 * floor(code / 4)) * $supply
 alter vb1 dc = $&level
 let level = (floor(code / 4) - 2 * floor(code / 8)) * $supply
 alter vb2 dc = $&level
-let level = floor(code / 8) * $supply
+let level = (floor(code / 8) - 2 * floor(code / 16)) * $supply
 alter vb3 dc = $&level
+let level = floor(code / 16) * $supply
+alter vb4 dc = $&level
 
 * input resistors
 op

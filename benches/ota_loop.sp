@@ -28,15 +28,19 @@ rinn inn_src inn 50
 vcmi1 vcm1 vcm dc 0 ac 0
 vcmi2 vcm2 vcm dc 0 ac 0
 
-* bank code 6, hold low
-vb0 b0 0 0
-vb1 b1 0 {vdd}
+* bank code, hold low
+* The control script starts at code 13, the nominal part's, and moves to the
+* code that calibration would pick at the corner, so the loop design only
+* has to move each integrator by the rounding left over.
+vb0 b0 0 {vdd}
+vb1 b1 0 0
 vb2 b2 0 {vdd}
-vb3 b3 0 0
+vb3 b3 0 {vdd}
+vb4 b4 0 0
 vhold hold 0 0
 
 * integrator 1
-xnet1 inp inn sump1 sumn1 n1p n1n b0 b1 b2 b3 hold vdd vss mekloop_int1_network
+xnet1 inp inn sump1 sumn1 n1p n1n b0 b1 b2 b3 b4 hold vdd vss mekloop_int1_network
 xota1 sumn1 sump1 o1p o1n vcm1 vbp hold vdd1 vss mekloop_ota scale=2
 xdac1p dac sump1 vss mekloop_runit
 xdac2p dac sump1 vss mekloop_runit
@@ -47,13 +51,13 @@ xdac3n dac sumn1 vss mekloop_runit
 
 * load of integrator 1
 * R2 of integrator 2 ends on its virtual ground, a VCM source here, so OTA1
-* carries the full 250 kohm at DC. Integrator 2 is driven from the input
+* carries the full 125 kohm at DC. Integrator 2 is driven from the input
 * source instead, because its sum node is no virtual ground below a few kHz.
 xr2p n1p vcm vss mekloop_int2_resistor
 xr2n n1n vcm vss mekloop_int2_resistor
 
 * integrator 2
-xnet2 inp inn sump2 sumn2 n2p n2n b0 b1 b2 b3 hold vdd vss mekloop_int2_network
+xnet2 inp inn sump2 sumn2 n2p n2n b0 b1 b2 b3 b4 hold vdd vss mekloop_int2_network
 xota2 sumn2 sump2 o2p o2n vcm2 vbp hold vdd2 vss mekloop_ota scale=1
 
 * load of integrator 2: the quantizer itself
@@ -70,15 +74,18 @@ cd0 d0 vss 20f
 cd1 d1 vss 20f
 cd2 d2 vss 20f
 
-* passives at the corner, so the loop design can undo the fixed bank code
-* One DAC unit and one R2 across 0.1 V, and one bank at code 6 from its top
-* plate with its switched side at VCM, as on the virtual ground.
+* passives at the corner, so the loop design can undo the bench's bank code
+* One DAC unit and one R2 across 0.1 V, and one bank at the bench's code,
+* driven from its top plate with its switched side at VCM, as on the virtual
+* ground. Its current is read on the switched side, so the top plate's own
+* load to ground stays out of C.
 vru ru_top vcm dc 0.1
 xru ru_top vcm vss mekloop_runit
 vr2 r2_top vcm dc 0.1
 xr2t r2_top vcm vss mekloop_int2_resistor
 vcb cb_top vcm dc 0 ac 0
-xcb cb_top vcm b0 b1 b2 b3 vdd vss mekloop_capbank
+vcbs cb_bot vcm dc 0
+xcb cb_top cb_bot b0 b1 b2 b3 b4 vdd vss mekloop_capbank
 
 * loop breaks at the OTA outputs
 * A series voltage source and a shunt current source per output, both zero
@@ -105,7 +112,34 @@ iz2n 0 o2n dc 0 ac 0
 set num_threads=1
 save i(vdd1) i(vdd2) v(o1p) v(o1n) v(n1p) v(n1n) v(sump1) v(sumn1) i(vz1p) i(vz1n) v(vcm1) v(xota1.vs)
 save v(o2p) v(o2n) v(n2p) v(n2n) v(sump2) v(sumn2) i(vz2p) i(vz2n) v(vcm2) v(xota2.vs)
-save v(inp) v(inn) i(vru) i(vr2) i(vcb)
+save v(inp) v(inn) i(vru) i(vr2) i(vcbs)
+
+* bank code nearest to R1 C1 = Ts
+* One plate is a 36th of the bank at code 13, and the bank holds 23 + code
+* plates, which is how the rounding search counts them too.
+op
+let r1_ohm = -0.1 / i(vru) / 3
+let supply = @vdd[dc]
+set supply = "$&supply"
+set r1_text = "$&r1_ohm"
+alter @vcb[acmag] = 1
+ac lin 1 1k 1k
+alter @vcb[acmag] = 0
+let plate = imag(i(vcbs)) / (2 * pi * 1k) / 36
+let wanted = floor(156.25n / $r1_text / plate - 23 + 0.5)
+let code = (wanted gt 0) * wanted - (wanted gt 31) * (wanted - 31)
+echo "bench_code = $&code"
+let level = (code - 2 * floor(code / 2)) * $supply
+alter vb0 dc = $&level
+let level = (floor(code / 2) - 2 * floor(code / 4)) * $supply
+alter vb1 dc = $&level
+let level = (floor(code / 4) - 2 * floor(code / 8)) * $supply
+alter vb2 dc = $&level
+let level = (floor(code / 8) - 2 * floor(code / 16)) * $supply
+alter vb3 dc = $&level
+let level = floor(code / 16) * $supply
+alter vb4 dc = $&level
+
 op
 let ota1_ua = -i(vdd1) * 1e6
 let ota2_ua = -i(vdd2) * 1e6
@@ -156,13 +190,13 @@ alter @vcmi2[acmag] = 0
 * OTA1 differential loop gain from Middlebrook's T = (Tv Ti - 1) / (Tv + Ti + 2)
 * The OTA's loaded gain is T over the network's feedback factor. The output of
 * the voltage run itself is not, because the injection drives the load.
-let out_dm = ac1.v(o1p) - ac1.v(o1n)
-let tv = -out_dm / (ac1.v(n1p) - ac1.v(n1n))
-let into_net = ac2.i(vz1n) - ac2.i(vz1p)
+let out_dm = ac2.v(o1p) - ac2.v(o1n)
+let tv = -out_dm / (ac2.v(n1p) - ac2.v(n1n))
+let into_net = ac3.i(vz1n) - ac3.i(vz1p)
 let ti = (2 - into_net) / into_net
 let loop_dm = (tv * ti - 1) / (tv + ti + 2)
-let loop_cm = ac5.v(xota1.vs) / (ac5.v(vcm1) - ac5.v(xota1.vs))
-let feedback = (ac1.v(sumn1) - ac1.v(sump1)) / (ac1.v(n1p) - ac1.v(n1n))
+let loop_cm = ac6.v(xota1.vs) / (ac6.v(vcm1) - ac6.v(xota1.vs))
+let feedback = (ac2.v(sumn1) - ac2.v(sump1)) / (ac2.v(n1p) - ac2.v(n1n))
 let dm_mag = mag(loop_dm)
 let dm_phase = cph(loop_dm) * 180 / pi
 let gain = mag(loop_dm / feedback)
@@ -204,13 +238,13 @@ echo "fc_dm_mhz = $&fc_dm"
 echo "fc_cm_mhz = $&fc_cm"
 
 * OTA2, as OTA1, with the closed loop's peaking and its own margin row
-let out_dm = ac3.v(o2p) - ac3.v(o2n)
-let tv = -out_dm / (ac3.v(n2p) - ac3.v(n2n))
-let into_net = ac4.i(vz2n) - ac4.i(vz2p)
+let out_dm = ac4.v(o2p) - ac4.v(o2n)
+let tv = -out_dm / (ac4.v(n2p) - ac4.v(n2n))
+let into_net = ac5.i(vz2n) - ac5.i(vz2p)
 let ti = (2 - into_net) / into_net
 let loop_dm = (tv * ti - 1) / (tv + ti + 2)
-let loop_cm = ac6.v(xota2.vs) / (ac6.v(vcm2) - ac6.v(xota2.vs))
-let feedback = (ac3.v(sumn2) - ac3.v(sump2)) / (ac3.v(n2p) - ac3.v(n2n))
+let loop_cm = ac7.v(xota2.vs) / (ac7.v(vcm2) - ac7.v(xota2.vs))
+let feedback = (ac4.v(sumn2) - ac4.v(sump2)) / (ac4.v(n2p) - ac4.v(n2n))
 let dm_mag = mag(loop_dm)
 let dm_phase = cph(loop_dm) * 180 / pi
 let gain = mag(loop_dm / feedback)
@@ -262,12 +296,12 @@ ac dec 100 1 1g
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
 alter @vcb[acmag] = 0
-let bank_c = -imag(i(vcb)) / (2 * pi * frequency)
+let bank_c = imag(i(vcbs)) / (2 * pi * frequency)
 meas ac bank_f find bank_c at = 1e3
 echo "$unit_text $r2_text $&bank_f" > passives.txt
-let drive = ac7.v(inp) - ac7.v(inn)
-let h1 = (ac7.v(n1p) - ac7.v(n1n)) / drive
-let h2 = (ac7.v(n2p) - ac7.v(n2n)) / drive
+let drive = ac8.v(inp) - ac8.v(inn)
+let h1 = (ac8.v(n1p) - ac8.v(n1n)) / drive
+let h2 = (ac8.v(n2p) - ac8.v(n2n)) / drive
 let h1_real = real(h1)
 let h1_imag = imag(h1)
 let h2_real = real(h2)

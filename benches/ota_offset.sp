@@ -13,7 +13,7 @@ vin in_src 0 0.9
 rinp in_src inp 50
 rinn in_src inn 50
 
-* running, bank code 6
+* running, bank code 13
 * A DAC unit from each output to its summing node closes OTA1's loop at DC,
 * so the sum nodes sit apart by the offset itself at a common mode near VCM.
 * The reset switches would do it too, but under hold the OTA is a follower
@@ -21,10 +21,11 @@ rinn in_src inn 50
 vhold hold 0 0
 xfbp outp sump vss mekloop_runit
 xfbn outn sumn vss mekloop_runit
-vb0 b0 0 0
-vb1 b1 0 {vdd}
+vb0 b0 0 {vdd}
+vb1 b1 0 0
 vb2 b2 0 {vdd}
-vb3 b3 0 0
+vb3 b3 0 {vdd}
+vb4 b4 0 0
 
 * DAC units, references at VCM
 xdac1p vcm sump vss mekloop_runit
@@ -35,7 +36,7 @@ xdac2n vcm sumn vss mekloop_runit
 xdac3n vcm sumn vss mekloop_runit
 
 * integrator 1, loaded by R2 of integrator 2
-xint1 inp inn sump sumn outp outn vcm b0 b1 b2 b3 hold vbp vdd vss mekloop_int1
+xint1 inp inn sump sumn outp outn vcm b0 b1 b2 b3 b4 hold vbp vdd vss mekloop_int1
 xr2p outp vcm vss mekloop_int2_resistor
 xr2n outn vcm vss mekloop_int2_resistor
 

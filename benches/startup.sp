@@ -20,14 +20,15 @@ ib vdd ibias pwl(0 0 {ramp} 5u)
 xbias ibias vbp vdd vss mekloop_bias
 
 * logic levels while calibration holds the integrators
-* hold high and the bank at its first trial code (8), through 1 kohm like a
+* hold high and the bank at its first trial code (16), through 1 kohm like a
 * kit buffer's output.
 vlogic logic 0 pwl(0 0 {ramp} {vdd})
 rhold logic hold 1k
-rb3 logic b3 1k
+rb4 logic b4 1k
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
+vb3 b3 0 0
 
 * DAC units at code 011, as flip-flops may power up
 xdac1p vrefp sump vss mekloop_runit
@@ -38,8 +39,8 @@ xdac2n vrefn sumn vss mekloop_runit
 xdac3n vrefn sumn vss mekloop_runit
 
 * integrators
-xint1 inp inn sump sumn o1p o1n vcm b0 b1 b2 b3 hold vbp vdd vss mekloop_int1
-xint2 o1p o1n o2p o2n vcm b0 b1 b2 b3 hold vbp vdd vss mekloop_int2
+xint1 inp inn sump sumn o1p o1n vcm b0 b1 b2 b3 b4 hold vbp vdd vss mekloop_int1
+xint2 o1p o1n o2p o2n vcm b0 b1 b2 b3 b4 hold vbp vdd vss mekloop_int2
 
 * load of integrator 2: the quantizer, its clock held low so that it tracks
 vclk clk_src 0 0

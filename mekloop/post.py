@@ -22,12 +22,12 @@ SAMPLES_PER_CLOCK = 4
 SAMPLE_PHASE = 1
 LATCH_PHASE = 2
 WINDOW_START = 44
-DONE_BEFORE_WINDOW = 8
+DONE_BEFORE_WINDOW = 9
 DC_WINDOW = 128
 SINE_RECORD = 1024
 SINE_TONE_BIN = 2
 BAND_BIN = 8
-COLUMNS = ("d0", "d1", "d2", "cal_done", "b0", "b1", "b2", "b3", "ql", "qm", "qh")
+COLUMNS = ("d0", "d1", "d2", "cal_done", "b0", "b1", "b2", "b3", "b4", "ql", "qm", "qh")
 LATCHES = (("d0", "ql"), ("d1", "qm"), ("d2", "qh"))
 
 
@@ -79,7 +79,7 @@ def window_codes(levels, length):
 
 def bank_code(levels):
     last = -1
-    return sum(int(levels[f"b{bit}"][last]) << bit for bit in range(4))
+    return sum(int(levels[f"b{bit}"][last]) << bit for bit in range(5))
 
 
 def read_power(folder):

@@ -67,8 +67,8 @@ class Blocks:
         units = [*self.dac_p, *self.dac_n]
         if not all(math.isfinite(x) and x != 0 for x in units) or sum(units) <= 0:
             raise MeasurementError("DAC unit weights must be finite and non-zero, with a positive sum")
-        if not 0 <= self.code <= 15:
-            raise MeasurementError(f"bank code {self.code} outside 0 to 15")
+        if not 0 <= self.code <= 31:
+            raise MeasurementError(f"bank code {self.code} outside 0 to 31")
         if not (0 <= self.unit_delay < TS / 2 and 0 <= self.decision_delay < TS / 2):
             raise MeasurementError("unit and decision delays must lie within half a clock")
         if not all(math.isfinite(x) and abs(x) < 0.05 for x in self.offsets):

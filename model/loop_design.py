@@ -30,11 +30,11 @@ POLY_CAP_F_PER_UM2 = 0.106e-15
 BANK = 1.5625e-12
 R1 = 100e3
 C1 = BANK
-K2 = 1
+K2 = 2
 R2 = 250e3 / K2
 C2 = K2 * BANK
 RZ = R2
-CF = 100e-15
+CF = 200e-15
 
 # loop delay from the comparators' sampling to the DAC's new level, in clocks
 # Half a clock of retiming and 0.5 ns more, read from a loop_dc record at tt:

@@ -27,8 +27,9 @@ DC_INPUTS = np.linspace(-0.6, 0.6, 49)
 DC_CLOCKS = 2048
 RC_SPREAD = np.linspace(-0.26, 0.36, 32)
 DESIGN_CODE = 6
-BASE_PLATES = 18
-NOMINAL_PLATES = 24
+BASE_PLATES = 23
+NOMINAL_PLATES = 36
+LAST_CODE = 31
 
 
 class Plots:
@@ -72,10 +73,10 @@ def scaled(blocks, error):
 def calibrated_error(spread):
     """RC error left by the rounding search for a spread of R C against design, computed.
 
-    The bank holds 18 + code plates and the design sits at code 6, so the search
-    picks the code nearest to 24 / (1 + spread) - 18 within 0 to 15.
+    The bank holds 23 + code plates and the design sits at code 13, so the search
+    picks the code nearest to 36 / (1 + spread) - 23 within 0 to 31.
     """
-    code = int(np.clip(round(NOMINAL_PLATES / (1 + spread) - BASE_PLATES), 0, 15))
+    code = int(np.clip(round(NOMINAL_PLATES / (1 + spread) - BASE_PLATES), 0, LAST_CODE))
     return code, (1 + spread) * (BASE_PLATES + code) / NOMINAL_PLATES - 1
 
 

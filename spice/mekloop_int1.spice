@@ -2,7 +2,7 @@
 
 * The passive network is its own subcircuit, so that benches/ota_loop.sp can
 * break the OTA's loop between the two without a copy of either.
-.subckt mekloop_int1_network inp inn sump sumn outp outn b0 b1 b2 b3 hold vdd vss
+.subckt mekloop_int1_network inp inn sump sumn outp outn b0 b1 b2 b3 b4 hold vdd vss
 
 * input resistors
 * Three DAC units in parallel, R1 = 100 kohm, with no switch in series.
@@ -14,8 +14,8 @@ xr1nb inn sumn vss mekloop_runit
 xr1nc inn sumn vss mekloop_runit
 
 * feedback banks, bottom plate switches on the virtual ground
-xc1p outp sump b0 b1 b2 b3 vdd vss mekloop_capbank
-xc1n outn sumn b0 b1 b2 b3 vdd vss mekloop_capbank
+xc1p outp sump b0 b1 b2 b3 b4 vdd vss mekloop_capbank
+xc1n outn sumn b0 b1 b2 b3 b4 vdd vss mekloop_capbank
 
 * reset switches
 xinv hold vss vss vdd vdd holdb sky130_fd_sc_hd__inv_1
@@ -34,8 +34,8 @@ cwon outn vss 20f
 cwhb holdb vss 1f
 .ends mekloop_int1_network
 
-.subckt mekloop_int1 inp inn sump sumn outp outn vcm b0 b1 b2 b3 hold vbp vdd vss
-xnet inp inn sump sumn outp outn b0 b1 b2 b3 hold vdd vss mekloop_int1_network
+.subckt mekloop_int1 inp inn sump sumn outp outn vcm b0 b1 b2 b3 b4 hold vbp vdd vss
+xnet inp inn sump sumn outp outn b0 b1 b2 b3 b4 hold vdd vss mekloop_int1_network
 
 * OTA1
 * The bank from outp returns to the inverting input, so inp drives outp down.

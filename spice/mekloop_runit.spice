@@ -1,4 +1,4 @@
-* mekloop_runit: 300 kohm res_high_po unit of the DAC, the input resistors and R2
+* mekloop_runit: 300 kohm res_high_po unit of the DAC and of the input resistors
 .subckt mekloop_runit a b vss
 
 * ten segments in series

@@ -1,5 +1,5 @@
 * mekloop_timer: replica RC timer with its own StrongARM comparator
-.subckt mekloop_timer tdis tchg tclk hold b0 b1 b2 b3 vrefp tout vdd vss
+.subckt mekloop_timer tdis tchg tclk hold b0 b1 b2 b3 b4 vrefp tout vdd vss
 
 * charge switch
 * A PMOS at the VREFP end sees a fixed 1.2 V gate drive whatever the timer
@@ -8,28 +8,26 @@ xichg tchg vss vss vdd vdd tchgn sky130_fd_sc_hd__inv_1
 xpchg rtop tchgn vrefp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * replica resistor
-* Five segments of the DAC unit's width and material, so the sheet, width and
-* temperature errors track R1 and R2. The length trims the replica, because
-* the bank can only change by whole base banks: it puts the decision about
-* half a code step (2.5%) above the integrators' target, so the search rounds
-* near code 0 instead of truncating. Near code 15, where a step is 3%, that
-* leaves -0.5% to +2.5%. The head is 0.6% of a segment, so the shorter
-* segment tracks the unit to about 0.01% over corners.
-xr1 rtop r1 vss sky130_fd_pr__res_high_po w=2 l=162.0
-xr2 r1 r2 vss sky130_fd_pr__res_high_po w=2 l=162.0
-xr3 r2 r3 vss sky130_fd_pr__res_high_po w=2 l=162.0
-xr4 r3 r4 vss sky130_fd_pr__res_high_po w=2 l=162.0
-xr5 r4 tn vss sky130_fd_pr__res_high_po w=2 l=162.0
+* Five segments of the width and material of the DAC unit, R2 and Rz, so the
+* sheet, width and temperature errors track both integrators. The length trims
+* the replica, because the bank can only change by whole plates: it puts the
+* decision half a plate above the integrators' target, so the search rounds
+* instead of truncating.
+xr1 rtop r1 vss sky130_fd_pr__res_high_po w=2 l=108.15
+xr2 r1 r2 vss sky130_fd_pr__res_high_po w=2 l=108.15
+xr3 r2 r3 vss sky130_fd_pr__res_high_po w=2 l=108.15
+xr4 r3 r4 vss sky130_fd_pr__res_high_po w=2 l=108.15
+xr5 r4 tn vss sky130_fd_pr__res_high_po w=2 l=108.15
 
 * timer capacitor, three base banks
 * Switched plates on the timer node, so the bottom-plate load goes to vss and
 * stays out of the timer's RC.
-xbank1 vss tn b0 b1 b2 b3 vdd vss mekloop_capbank
-xbank2 vss tn b0 b1 b2 b3 vdd vss mekloop_capbank
-xbank3 vss tn b0 b1 b2 b3 vdd vss mekloop_capbank
+xbank1 vss tn b0 b1 b2 b3 b4 vdd vss mekloop_capbank
+xbank2 vss tn b0 b1 b2 b3 b4 vdd vss mekloop_capbank
+xbank3 vss tn b0 b1 b2 b3 b4 vdd vss mekloop_capbank
 
 * discharge switch
-* About 150 ohm against 5 pF empties the bank to well below 1e-4 in one clock.
+* About 150 ohm against 7 pF empties the bank to well below 1e-4 in one clock.
 xndis tn tdis vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * threshold divider, 3/4 VREFP
@@ -43,10 +41,11 @@ xd4 d2 dbot vss sky130_fd_pr__res_high_po w=2 l=183.6
 xnen dbot hold vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * threshold capacitor
-* One plate of 72 plates' area, like the timer node at the target, so the
+* One plate of 108 unit plates' area, like the timer node at the target, so the
 * comparator's kickback is common mode. Only its value matters here, so it
-* carries no switches. With the divider's 22.5 kohm it settles in about
-* 105 ns.
+* carries no switches. With the divider's 22.5 kohm its time constant is
+* about 105 ns, and hold rises at reset, many time constants ahead of the
+* first decision.
 xcth vth vss sky130_fd_pr__cap_mim_m3_1 w=48.26 l=48.26
 
 * StrongARM comparator

@@ -162,7 +162,7 @@ def test_rc_factors():
     assert abs(second[0]) == pytest.approx(0.9, rel=1e-4)
 
 
-def write_responses(folder, frequency, h1, h2, passives=(300e3, 250e3, 1.5625e-12)):
+def write_responses(folder, frequency, h1, h2, passives=(300e3, 125e3, 1.5625e-12)):
     """responses.txt and passives.txt as ota_loop writes them: wrdata pairs of y/u, then R and C."""
     columns = []
     for part in (-h1.real, -h1.imag, -h2.real, -h2.imag):
@@ -175,7 +175,7 @@ def test_read_passives(tmp_path):
     write_responses(tmp_path, np.logspace(0, 9, 100), *leaky_loop(np.logspace(0, 9, 100)))
     assert loop_design.read_passives(tmp_path) == pytest.approx((0.0, 0.0), abs=1e-6)
     # a unit 10% high moves integrator 1 alone, a bank 5% low both
-    (tmp_path / "passives.txt").write_text("330e3 250e3 1.484375e-12\n")
+    (tmp_path / "passives.txt").write_text("330e3 125e3 1.484375e-12\n")
     first, second = loop_design.read_passives(tmp_path)
     assert first == pytest.approx(1.1 * 0.95 - 1, abs=1e-6)
     assert second == pytest.approx(-0.05, abs=1e-6)
@@ -228,7 +228,8 @@ def test_measured_report_prints_every_rc_error(tmp_path, capsys):
     assert len(values) == 3
     assert min(values) > 70
     counts = [float(line.split("=")[1]) for line in out.splitlines() if line.startswith("record_code")]
-    assert sum(counts) == pytest.approx(loop_design.RECORD_SAMPLES)
+    # four counts printed to a tenth each
+    assert sum(counts) == pytest.approx(loop_design.RECORD_SAMPLES, abs=0.2)
     assert counts[1] + counts[2] > counts[0] + counts[3]
     # loop_sine runs at typical only, so no other corner predicts its record
     assert loop_design.main(["--measured", str(tmp_path), "--record", "ss_cold"]) == 0

@@ -25,7 +25,7 @@ def ideal_blocks(**changes):
     frequency = np.geomspace(1, 1e9, 181)
     values = dict(
         corner="tt",
-        code=6,
+        code=13,
         gin_p=3 * UNIT,
         gin_n=3 * UNIT,
         dac_p=[UNIT] * 3,
@@ -235,7 +235,8 @@ def test_one_value_refuses_missing_repeated_and_garbled():
         {"gin_p": -1e-5},
         {"dac_n": [UNIT, UNIT]},
         {"c1_n": float("nan")},
-        {"code": 16},
+        {"code": 32},
+        {"code": -1},
         {"offsets": [0.0, 0.2, 0.0]},
         {"unit_delay": TS},
         {"noise_density": float("inf")},
@@ -249,7 +250,7 @@ def test_block_check_refuses_garbled_values(change):
 
 
 def test_ideal_blocks_pass_the_check():
-    assert ideal_blocks().check().code == 6
+    assert ideal_blocks().check().code == 13
 
 
 def fake_ngspice(folder, script):
@@ -383,13 +384,16 @@ def test_sinc2_window_of_the_model_is_loop_dcs():
 def test_rounding_search_of_the_records():
     import records
 
-    assert records.calibrated_error(0.0) == (6, pytest.approx(0.0))
+    assert records.calibrated_error(0.0) == (13, pytest.approx(0.0))
     code, residual = records.calibrated_error(0.10)
-    assert code == 4
-    assert residual == pytest.approx(1.1 * 22 / 24 - 1)
+    assert code == 10
+    assert residual == pytest.approx(1.1 * 33 / 36 - 1)
+    code, residual = records.calibrated_error(-0.10)
+    assert code == 17
+    assert residual == pytest.approx(0.9 * 40 / 36 - 1)
     # beyond the bank's span the code stops at its end
-    assert records.calibrated_error(-0.40)[0] == 15
-    assert records.calibrated_error(0.60)[0] == 0
+    assert records.calibrated_error(-0.40)[0] == 31
+    assert records.calibrated_error(0.80)[0] == 0
 
 
 def test_records_move_both_integrators_with_rc():

@@ -19,7 +19,7 @@ def write_record(folder, codes, done_at, bank=6, vdd=1.8, flipped=()):
         latched = codes[k + 1] if k + 1 < clocks else codes[k]
         if k + 1 in flipped:
             latched = 3 - latched
-        bits = [n >= 1, n >= 2, n >= 3, k >= done_at] + [(bank >> b) & 1 for b in range(4)]
+        bits = [n >= 1, n >= 2, n >= 3, k >= done_at] + [(bank >> b) & 1 for b in range(5)]
         bits += [latched >= 1, latched >= 2, latched >= 3]
         for phase in range(post.SAMPLES_PER_CLOCK):
             t = (k + phase / post.SAMPLES_PER_CLOCK) * TS
@@ -45,13 +45,13 @@ def run(monkeypatch, folder, bench, vin=None):
 def test_loop_dc_known_record(tmp_path, monkeypatch, capsys):
     # codes 2 and 1 alternate: levels 1/3 and -1/3 average to 0
     codes = [0] * 44 + [2, 1] * 64 + [0] * 4
-    write_record(tmp_path, codes, done_at=40, bank=9)
+    write_record(tmp_path, codes, done_at=40, bank=25)
     write_power(tmp_path)
     assert run(monkeypatch, tmp_path, "loop_dc", vin=0.003) == 0
     out = capsys.readouterr().out
     assert "retime_errors = 0" in out
     assert "done_clock = 40" in out
-    assert "cal_code = 9" in out
+    assert "cal_code = 25" in out
     assert "error_pct = 0.5000" in out
     assert "power_uw = 93.60" in out
 
@@ -66,12 +66,21 @@ def test_loop_dc_sign_of_input(tmp_path, monkeypatch, capsys):
     assert "error_pct = 133.3333" in capsys.readouterr().out
 
 
+def test_loop_dc_takes_done_nine_clocks_before_the_window(tmp_path, monkeypatch, capsys):
+    # the search of five 6-clock trials raises cal_done at clock 35 in loop_dc
+    codes = [1] * 180
+    write_record(tmp_path, codes, done_at=35)
+    write_power(tmp_path)
+    assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 0
+    assert "done_clock = 35" in capsys.readouterr().out
+
+
 def test_loop_dc_refuses_late_or_missing_done(tmp_path, monkeypatch):
     codes = [1] * 180
     write_record(tmp_path, codes, done_at=50)
     write_power(tmp_path)
     assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 1
-    write_record(tmp_path, codes, done_at=30)
+    write_record(tmp_path, codes, done_at=34)
     assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 1
     write_record(tmp_path, codes, done_at=1000)
     assert run(monkeypatch, tmp_path, "loop_dc", vin=0.0) == 1
