@@ -80,6 +80,17 @@ OTA and integrators
        the load.
      - Gain is the loop gain divided by the network's feedback factor.
      - ``ota_loop``, tt
+   * - R2 and Rz at the replica's width (2 um, 250 kohm in ten segments) left OTA2 47.9,
+       43.4 and 51.6 degrees of phase margin at tt, ss_cold and ff_hot, a closed-loop peak of
+       2.1, 2.7 and 1.7 dB, and a loop prediction of 61.95 dB at ff_hot with RC 5% low.
+     - A 2 um resistor carries four times the substrate capacitance of 1 um poly of the same
+       value (about 330 fF each), which loads OTA2's summing node and delays Rz's current,
+       most at ff_hot, where R is highest.
+     - Half the impedance: R2 = Rz = 125 kohm (five 2 um segments of 153 um), C2 of two base
+       banks a side, and Cf = 200 fF, so Rz Cf still rolls off at 6.4 MHz. Then 61.2, 57.8 and
+       64.4 degrees, 0.22, 0.52 and 0.00 dB, and at least 72.93 dB (ff_hot, RC -5%). OTA1's
+       gain, loaded by 125 kohm, fell from 60.7 to 56.3 dB at ss_cold.
+     - ``ota_loop`` at tt, ss_cold and ff_hot, before and after (2026-12-22)
 
 DAC and capacitor bank
 ----------------------
@@ -104,6 +115,21 @@ DAC and capacitor bank
        ngspice fails on the repeated subcircuit-local ``.param`` lines.
      - The bank's plate sizes are written on each device.
      - ``loop_dc`` and ``cal``, tt
+   * - With the corners that bracket RC (ss_cold with low R and C, ff_hot with high), the
+       4-bit bank at code 6 was 25.5% low and 42.5% high in RC, beyond both of its ends
+       (0.75 to 1.375 of code 6).
+     - The old corners paired high R and C with cold and low with hot, and the bank was sized
+       for that pairing.
+     - Five bits of a 43.40 fF plate (side 4.497 um), 23 + code plates, 0.639 to 1.5 of the
+       36 plates that give 1.5625 pF. Calibration picks codes 3, 13 and 28 at ff_hot, tt and
+       ss_cold, with three codes to spare at each end, and the largest step is 4.3%.
+     - ``ota_loop`` at ss_cold and ff_hot with the old bank; ``cal`` at the three corners with
+       the new one (2026-12-22)
+   * - ``ota_loop`` chose code 14 at tt for a bank whose nominal code was then 15.
+     - It read the bank's capacitance at the driven plate, which holds the plates' 45 fF of
+       estimated substrate load (2.9%) besides the feedback capacitance.
+     - The bank's current is read on its switched side.
+     - ``ota_loop``, tt (2026-12-22)
 
 Calibration
 -----------
@@ -167,6 +193,29 @@ Calibration
      - Its kickback no longer matched the three banks on the timer node.
      - Replica segments trimmed from 162.6 um to 162.0 um.
      - ``cal``, ss_cold
+   * - Five trials of eight clocks with the synchronizer and the release would take 42 clocks
+       against 40.
+     - One more bank bit is one more trial.
+     - Trials of six clocks with four charge clocks, so the replica's target RC is
+       4 Ts / ln 4 = 451 ns. The timer keeps its three base banks and its replica two thirds
+       as long. cal_done comes 32.95 clocks after rst_n at every corner.
+     - ``logic_bench``; ``cal`` at tt, ss_cold and ff_hot (2026-12-22)
+   * - The replica scaled by 4/6 (five 107.7 um segments) decided 0.3% to 0.5% of RC late:
+       at tt the search left codes 12, 13 and 14 at rc_scale 1.0508, 1.0210 and 0.9945,
+       against 1.0470, 1.0175 and 0.9897 for rounding to the nearest plate.
+     - The timer's own capacitance (comparator gate, switches, wiring) does not scale with
+       the banks.
+     - Segments of 108.15 um: 1.0464, 1.0168 and 0.9904.
+     - scratch deck of the timer alone, the clock period bisected at fixed codes, tt
+   * - With the kit's clock gate (dlclkp_1) in front of the logic on hold, cal_done never
+       rose in ``cal``.
+     - At power-up hold is unknown (its bridge gives vdd / 2), so the gate passed no clock.
+       The logic's flip-flops reset on an edge of rst_n in Icarus, and with rst_n low from
+       the start Icarus saw none.
+     - The gate with a scan enable (sdlclkp_1), driven by rst_n through an inverter, so the
+       clock runs through every reset. The sweep testbench and the reset test run the logic
+       behind a model of that gate.
+     - ``cal``, tt (2026-12-22)
 
 Loop
 ----
