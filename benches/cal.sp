@@ -44,11 +44,11 @@ ibias vdd ibias 5u
 * input, 50 ohm a side
 * 0.2 V differential through calibration. From cal_done on the DAC holds one
 * code, and the input takes that code's DAC level (n of d0 to d2 set), at
-* which integrator 1's input and DAC currents cancel. Until clock 41 it sits
+* which integrator 1's input and DAC currents cancel. Until clock 39 it sits
 * 0.08 V (differential, vramp) above that level and comes down to it over
 * half a clock, so integrator 1 ramps first and then holds, and integrator 2
 * integrates a constant. The soft edge keeps the OTAs' ringing small.
-vramp ramp 0 pwl(0 0.04 {41 * ts} 0.04 {41.5 * ts} 0)
+vramp ramp 0 pwl(0 0.04 {39 * ts} 0.04 {39.5 * ts} 0)
 bvinp inp_s 0 v = {vcm_bench + 0.1} + v(cal_done) / {vdd} * ({vcm_bench - vrefp_bench - 0.1}
 + + (v(d0) + v(d1) + v(d2)) / {vdd} * {(vrefp_bench - vrefn_bench) / 3} + v(ramp))
 bvinn inn_s 0 v = {vcm_bench - 0.1} + v(cal_done) / {vdd} * ({vcm_bench - vrefn_bench + 0.1}
@@ -93,7 +93,7 @@ set num_threads=1
 * 300 time points a clock for the window means, at most 10 ns a step
 let ts = @vclk[pulse][6]
 let tstep = ts / 300
-let tstop = 44.5 * ts
+let tstop = 42.5 * ts
 tran $&tstep $&tstop 0 10n
 
 * calibration time and code
@@ -105,7 +105,7 @@ let vhalf = 0.5 * v(rst_n)[last]
 let cal_code = (v(xdut.b0)[last] gt vhalf) + 2 * (v(xdut.b1)[last] gt vhalf) + 4 * (v(xdut.b2)[last] gt vhalf) + 8 * (v(xdut.b3)[last] gt vhalf) + 16 * (v(xdut.b4)[last] gt vhalf)
 echo "done_clocks = $&done_clocks"
 echo "cal_code = $&cal_code"
-if t_done < 38.75 * ts
+if t_done < 36.75 * ts
   set measure
 end
 set clock = "$&ts"
@@ -119,22 +119,24 @@ let n = 300
 foreach side p n
   let x = v(in$side) - v(xdut.sum$side)
   let current = i(bvin$side)
-  let r1_$side = mean(x[30 * n, 38 * n - 1]) / (-mean(current[30 * n, 38 * n - 1]))
+  let r1_$side = mean(x[28 * n, 36 * n - 1]) / (-mean(current[28 * n, 36 * n - 1]))
 end
 
 * windows
-* The clock stops at cal_done with one code in the DAC. The ramp window is
-* clocks 39.75 to 41, more than a clock after cal_done, and the level window
-* clocks 42.5 to 44.5, a clock after the input reached the level, so both
-* OTAs have settled. At fast devices, high R and C and 105 C, a ramp window
-* that began half a clock after cal_done still read integrator 1 0.67% high.
+* The clock stops at cal_done (clock 36.5) with one code in the DAC. The ramp
+* window is clocks 37.75 to 39, more than a clock after cal_done, and the
+* level window clocks 40.5 to 42.5, a clock after the input reached the level,
+* so both OTAs have settled. At fast devices, high R and C and 105 C, a ramp
+* window that began half a clock after cal_done still read integrator 1 0.67%
+* high. The ramp must end a fixed time after cal_done: two clocks more of it
+* took integrator 2 into OTA2's rails by clock 42.5.
 * Slopes are least-squares fits over a window, which for a quadratic give
 * the slope at the window's centre. Everything is taken differentially: the
 * OTAs' common-mode loops still ring by about a millivolt, and the currents
 * that this draws from the summing nodes' poly and junctions are common mode.
 if $?measure
-  let ramp = 39.75 * n
-  let level = 42.5 * n
+  let ramp = 37.75 * n
+  let level = 40.5 * n
   let length_ramp = 1.25 * n
   let length_level = 2 * n
   let x = v(inp) - v(xdut.sump) - v(inn) + v(xdut.sumn)
