@@ -91,6 +91,13 @@ OTA and integrators
        64.4 degrees, 0.22, 0.52 and 0.00 dB, and at least 72.93 dB (ff_hot, RC -5%). OTA1's
        gain, loaded by 125 kohm, fell from 60.7 to 56.3 dB at ss_cold.
      - ``ota_loop`` at tt, ss_cold and ff_hot, before and after (2026-12-22)
+   * - OTA1's gain read 54.85 dB at fast devices, 1.89 V and 105 C with low R and C, against
+       55 dB.
+     - OTA1 drives R2, which is 125 kohm since integrator 2 runs at half its first impedance.
+       At ff_hot_lowv it read 56.0 dB, against 60.5 dB with 250 kohm.
+     - Open, listed in ``signoff/pending`` (``crossings-ota1-gain``). The sign-off corners
+       read 56.3 dB at worst (ss_cold).
+     - ``make crossings``, ``ota_loop`` (2026-12-22)
 
 DAC and capacitor bank
 ----------------------
@@ -216,6 +223,16 @@ Calibration
        clock runs through every reset. The sweep testbench and the reset test run the logic
        behind a model of that gate.
      - ``cal``, tt (2026-12-22)
+   * - At slow devices, -20 C and high R and C with VCM 1% low and VREFP 5% high, integrator 2's RC
+       read +4.79% against -0.03% for integrator 1 at the same code, and +2.9% to +3.1% at
+       rc_scale 0.956 and 0.961.
+     - cal_done now comes two clocks earlier, and the bench's input ramp still ended at clock
+       41, so integrator 1 ramped two clocks longer and integrator 2 reached 1.68 and 0.015 V,
+       on OTA2's rails, inside the level window.
+     - The ramp ends at clock 39 and both windows sit two clocks earlier, a fixed time after
+       cal_done: integrator 2 then read -0.20%.
+     - ``cal`` at ss_cold_highrc (``make crossings``), and a scratch copy of it that prints both
+       integrators over the windows (2026-12-22)
 
 Loop
 ----
@@ -421,6 +438,15 @@ Loop
        their highest gain, so the loop filter's slowest pole lies near 120 Hz.
      - The FFT doubles once more, to 2^20 clocks, when the tail needs it.
      - ``make crossings``, ``ota_loop`` at ff_hot_highrc
+   * - At slow devices, 1.71 V and 105 C with high R and C and vin = 0.40 V, integrator 2 read
+       0.183 to 1.643 V from clock 52, outside OTA2's range of 0.28 to 1.52 V.
+     - The start-up overload after cal_done rings longer there: integrator 2 rails for about
+       four clocks after clock 35 and again around clocks 50 to 53, and stays within 0.41 to
+       1.41 V from clock 58. The first network (250 kohm of 1 um poly) read 0.317 to 1.470 V
+       with the same bank, and OTA2 at twice its current did not help (0.164 to 1.628 V).
+     - Open, listed in ``signoff/pending`` (``crossings-y2-startup``).
+     - ``make crossings``, ``loop_dc``; a 14 us copy that writes both integrators; scratch
+       copies with the first network and with OTA2 at scale 2 (2026-12-22)
 
 Quantizer
 ---------

@@ -451,7 +451,7 @@ def measured_report(folder, record):
         print(f"{name}_worst_tone_db = {min(values):.2f}")
         print(f"{name}_y2_peak_vfs = {peak:.3f}")
     if record == "tt":
-        # loop_sine runs at typical, where calibration picks the bench's code 6
+        # loop_sine runs at typical, where the bench holds the code that calibration picks
         model = MeasuredFilter(frequency, measured_loop(frequency, h1, h2, passive[0], passive))
         values = []
         counts = np.zeros(len(LEVELS))
