@@ -5,8 +5,8 @@ mekloop start-up calibration, then R and C of both integrators measured inside t
 .include spice/mekloop_cal.spice
 .include spice/mekloop.spice
 
-* simulator
-.options klu bypass=1 method=gear
+* simulator, as in the loop benches
+.include benches/loop_options.spice
 
 * row parameters
 * rc_scale divides the clock period, which moves the code exactly as every R
