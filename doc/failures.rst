@@ -89,8 +89,12 @@ OTA and integrators
      - Half the impedance: R2 = Rz = 125 kohm (five 2 um segments of 153 um), C2 of two base
        banks a side, and Cf = 200 fF, so Rz Cf still rolls off at 6.4 MHz. Then 61.2, 57.8 and
        64.4 degrees, 0.22, 0.52 and 0.00 dB, and at least 72.93 dB (ff_hot, RC -5%). OTA1's
-       gain, loaded by 125 kohm, fell from 60.7 to 56.3 dB at ss_cold.
-     - ``ota_loop`` at tt, ss_cold and ff_hot, before and after (2026-12-22)
+       gain, loaded by 125 kohm, fell from 60.7 to 56.3 dB at ss_cold. The first network of
+       1 um poly, with the bench at the calibrated code, read 71.53 dB at ff_hot with RC 5%
+       low, so it would miss at the new hot corner too. R2 alone at 2 um with Rz at 1 um read
+       64.85 dB there and 54.8 degrees at ss_cold.
+     - ``ota_loop`` at tt, ss_cold and ff_hot, before and after; scratch copies with the first
+       network and with R2 alone at 2 um (2026-12-22)
    * - OTA1's gain read 54.85 dB at fast devices, 1.89 V and 105 C with low R and C, against
        55 dB.
      - OTA1 drives R2, which is 125 kohm since integrator 2 runs at half its first impedance.
