@@ -5,7 +5,8 @@ mekloop start-up calibration, then R and C of both integrators measured inside t
 .include spice/mekloop_cal.spice
 .include spice/mekloop.spice
 
-* simulator, as in the loop benches
+* simulator, as in the loop benches: gear integration at trtol 1, KLU,
+* bypass, chgtol 5e-13
 .include benches/loop_options.spice
 
 * row parameters

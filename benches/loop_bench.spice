@@ -1,8 +1,5 @@
 * mekloop loop benches: supplies, references, clock, reset and loads
 
-* simulator, shared with the quantizer stress deck
-.include benches/loop_options.spice
-
 * supply
 * The bench's drivers run from their own supply, so power counts the IP alone.
 vsupply vdd 0 {vdd}

@@ -4,6 +4,10 @@ mekloop loop at a DC input, transistor level with the calibration logic
 .include spice/mekloop_cal.spice
 .include spice/mekloop.spice
 .include benches/loop_bench.spice
+
+* simulator: gear integration at trtol 1, KLU, bypass, chgtol 5e-13,
+* shared with cal.sp and the quantizer stress deck
+.include benches/loop_options.spice
 .param vin=0.013
 
 * input: differential DC around VCM, 50 ohm a side

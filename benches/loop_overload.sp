@@ -4,6 +4,10 @@ mekloop loop through an input step past full scale and back, transistor level wi
 .include spice/mekloop_cal.spice
 .include spice/mekloop.spice
 .include benches/loop_bench.spice
+
+* simulator: gear integration at trtol 1, KLU, bypass, chgtol 5e-13,
+* shared with cal.sp and the quantizer stress deck
+.include benches/loop_options.spice
 .param vin=0.40
 .param vover=0.72
 

@@ -5,6 +5,10 @@ mekloop loop with a -3 dBFS sine, transistor level with the calibration logic
 .include spice/mekloop.spice
 .include benches/loop_bench.spice
 
+* simulator: gear integration at trtol 1, KLU, bypass, chgtol 5e-13,
+* shared with cal.sp and the quantizer stress deck
+.include benches/loop_options.spice
+
 * input: 12.5 kHz, bin 2 of the 1024-clock record, so the third harmonic
 * falls in band; 0.42479 V differential peak is -3 dBFS of 0.6 V
 vinp inp_s 0 sin(0.9 0.212395 12.5k)

@@ -19,14 +19,20 @@ rclk clks clk 50
 * Overdrives of -100, +100, -100, +10 and -10 mV in clocks 0 to 4, each
 * set during the clock's low phase by a 1 ns ramp. The source is integrator
 * 2's output, 10 kohm with 200 fF, as in quant_offset.
+* The overdrives are taken from the comparator's own trip point: offset_mid
+* is the middle comparator's offset in volts from quant_offset, set by
+* model/blocks.py. Around the ideal threshold a sample 10 to 14 mV off never
+* decided at -10 mV (CI run of 2026-12-22).
+.param offset_mid = 0
+.param sh = {offset_mid / 2}
 .param low = {ts / 2 + 15n}
 vcmp cmp 0 0.9
-vxp xp cmp pwl(0 -0.2 {low} -0.2 {low + 1n} -0.1 {low + ts} -0.1 {low + ts + 1n} -0.2
-+ {low + 2 * ts} -0.2 {low + 2 * ts + 1n} -0.145 {low + 3 * ts} -0.145 {low + 3 * ts + 1n} -0.155)
+vxp xp cmp pwl(0 {-0.2 + sh} {low} {-0.2 + sh} {low + 1n} {-0.1 + sh} {low + ts} {-0.1 + sh} {low + ts + 1n} {-0.2 + sh}
++ {low + 2 * ts} {-0.2 + sh} {low + 2 * ts + 1n} {-0.145 + sh} {low + 3 * ts} {-0.145 + sh} {low + 3 * ts + 1n} {-0.155 + sh})
 rinp xp vinp 10k
 vcmn cmn 0 0.9
-vxn xn cmn pwl(0 0.2 {low} 0.2 {low + 1n} 0.1 {low + ts} 0.1 {low + ts + 1n} 0.2
-+ {low + 2 * ts} 0.2 {low + 2 * ts + 1n} 0.145 {low + 3 * ts} 0.145 {low + 3 * ts + 1n} 0.155)
+vxn xn cmn pwl(0 {0.2 - sh} {low} {0.2 - sh} {low + 1n} {0.1 - sh} {low + ts} {0.1 - sh} {low + ts + 1n} {0.2 - sh}
++ {low + 2 * ts} {0.2 - sh} {low + 2 * ts + 1n} {0.145 - sh} {low + 3 * ts} {0.145 - sh} {low + 3 * ts + 1n} {0.155 - sh})
 rinn xn vinn 10k
 cinp vinp 0 200f
 cinn vinn 0 200f

@@ -54,7 +54,7 @@ xr2n n1n vcm vss mekloop_int2_resistor
 * The clock is held low, so the sampling switches track and the hold
 * capacitors load y2 as they do during the track phase.
 xnet2 inp inn sump2 sumn2 n2p n2n b0 b1 b2 b3 b4 hold vdd vss mekloop_int2_network
-xota2 sumn2 sump2 n2p n2n vcm vbp hold vdd2 vss mekloop_ota scale=1
+xota2 sumn2 sump2 n2p n2n vcm vbp hold vdd2 vss mekloop_ota scale=1 drive=8
 vclk clk_src 0 0
 rclk clk_src clk 50
 vqp vqp_src 0 1.25
@@ -65,6 +65,26 @@ xquant n2p n2n clk d0 d1 d2 vqp vqn vdd vss mekloop_quantizer
 cd0 d0 vss 20f
 cd1 d1 vss 20f
 cd2 d2 vss 20f
+
+* differential DC servo, a bench element
+* In the loop the DAC holds each integrator's differential output near zero.
+* Here neither integrator has a DC path around its OTA, so a mismatch
+* sample's offset drove their outputs to the rails at the operating point
+* (tt sample 3: 0.075 and 1.737 V), and the AC response read 16 to 25 dB of
+* gain for OTA1. Each summing node is held at DC, through 1e12 H, at 0.9 V
+* plus or minus half its integrator's output difference: the OTA then sits
+* with its outputs apart by its offset, and its input common mode stays at
+* 0.9 V. At 1 Hz each inductor is 6.3e12 ohm against the summing node's
+* 50 kohm, so it leaves the responses and the noise unchanged.
+vsv sv 0 0.9
+esv1p x1p sv n1p n1n 0.5
+esv1n x1n sv n1n n1p 0.5
+lsv1p x1p sump1 1e12
+lsv1n x1n sumn1 1e12
+esv2p x2p sv n2p n2n 0.5
+esv2n x2n sv n2n n2p 0.5
+lsv2p x2p sump2 1e12
+lsv2n x2n sumn2 1e12
 
 * starting point of the operating point, as in ota_loop
 .options itl1=500

@@ -58,7 +58,7 @@ xr2n n1n vcm vss mekloop_int2_resistor
 
 * integrator 2
 xnet2 inp inn sump2 sumn2 n2p n2n b0 b1 b2 b3 b4 hold vdd vss mekloop_int2_network
-xota2 sumn2 sump2 o2p o2n vcm2 vbp hold vdd2 vss mekloop_ota scale=1
+xota2 sumn2 sump2 o2p o2n vcm2 vbp hold vdd2 vss mekloop_ota scale=1 drive=8
 
 * load of integrator 2: the quantizer itself
 * The clock is held low, so the sampling switches track and the hold

@@ -18,7 +18,7 @@ xrap sp sump vss mekloop_int2_resistor
 xran sn sumn vss mekloop_int2_resistor
 xrbp outp sump vss mekloop_int2_resistor
 xrbn outn sumn vss mekloop_int2_resistor
-xota sumn sump outp outn vcm vbp hold vdd vss mekloop_ota scale=1
+xota sumn sump outp outn vcm vbp hold vdd vss mekloop_ota scale=1 drive=8
 
 * quantizer input, as a capacitance: it does not load the 1 kHz gain
 cqp outp vss 210f

@@ -319,7 +319,7 @@ bank has been merged and CI has run on the result.
        state inside one long time step, so the loop's main rows had no passing CI figure
        (sine_tt 44.9 dB, dc_tracking 0.531 %FS). The cell's static slave has stack nodes that
        float when both series devices are off.
-     - Every loop record runs gear integration at trtol 1 (``benches/loop_bench.spice``). The
+     - Every loop record runs gear integration at trtol 1 (``benches/loop_options.spice``, included by loop_dc.sp, loop_sine.sp, loop_overload.sp and cal.sp). The
        retiming flip-flop is the quantizer's own cell with no floating internal node, drawn and
        extracted with the quantizer.
      - ``sine_tt``, ``dc_tracking``, ``loop_retime``, ``sine_retime`` (figures from the final CI

@@ -103,6 +103,18 @@ OTA and integrators
        read 56.3 dB at worst (ss_cold).
      - ``make crossings``, ``ota_loop`` (2026-12-22)
 
+   * - OTA2's range at a gain of -1 into Rz read 0.478 to 1.322 V at tt, 0.402 to 1.396 V at
+       ff_hot and no range at ss_cold, against 0.28 and 1.52 V (rows ota2_swing_low and
+       ota2_swing_high).
+     - Rz went from 250 to 125 kohm (review finding D3), so at 0.62 V of swing it draws 5 uA,
+       the whole 5 uA of OTA2's output stage.
+     - Attempt 1: OTA2's output stage at 8 uA a side (parameter drive of mekloop_ota): 0.253
+       to 1.547 V at tt, 0.202 to 1.596 V at ff_hot, 0.355 to 1.450 V at ss_cold, power
+       146.5 uW at tt; ota2_pm_dm 66.8 degrees at worst. ss_cold stays open in
+       ``signoff/pending``: 10 uA a side would cross the 150 uW stretch.
+     - CI run of 2026-12-22 at cfec206; ``ota_swing`` and ``ota_loop`` at tt, ss_cold and
+       ff_hot, ``loop_dc`` tt vin=0.013 (2026-12-22)
+
 DAC and capacitor bank
 ----------------------
 
@@ -595,6 +607,18 @@ Loop model
      - ``loop_dc`` is a command bench (``model/bench.py loop_dc``) that runs the loop deck with
        the header and netlist, its post and then the model half, as the plan's bench table has it.
      - scratch configuration with a deck bench and a post
+   * - The model read 51.3 dB at ss_cold and 65.2 dB at tt sample 3, with OTA1's gain at 16 to
+       25 dB, and six of nine samples gave no value.
+     - ``model_integrators`` took the integrators' responses around an operating point with no
+       DC path round either OTA, so a sample's offset drove the outputs to the rails (tt
+       sample 3: 0.075 and 1.737 V). ``model_decision`` set its 10 mV overdrives around the
+       ideal threshold, and a middle comparator 10 or 14 mV off never decided at -10 mV.
+     - A differential DC servo in the bench (0.9 V plus half the output difference, through
+       1e12 H into each summing node), and the decision deck's overdrives taken from the
+       sample's own trip point (offset_mid from ``quant_offset``). Then 72.03 to 74.30 dB over
+       nine samples, OTA1's gain 56.0 to 57.0 dB.
+     - CI run of 2026-12-22 at cfec206; ``model`` at tt, ss_cold and ff_hot, 3 samples each
+       (2026-12-22)
 
 Records outside CI
 ------------------

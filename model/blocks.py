@@ -208,7 +208,7 @@ def simulate_blocks(folder, header, netlist, code=None, decision=True):
     # The delay sweep starts at the decision 100 mV from a threshold, the longer
     # of both signs. At 10 mV it is about 3 ns longer (decision.log).
     if decision:
-        delays = run_deck("decision", folder, header, netlist)
+        delays = run_deck("decision", folder, header, netlist, {"offset_mid": blocks.offsets[1]})
         blocks.decision_delay = max(one_value(delays, f"decision_{edge}_100mv_s", "decision") for edge in ("rise", "fall"))
     return blocks.check()
 

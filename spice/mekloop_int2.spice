@@ -72,6 +72,7 @@ cwhb holdb vss 1f
 .subckt mekloop_int2 inp inn outp outn vcm b0 b1 b2 b3 b4 hold vbp vdd vss
 xnet inp inn sump sumn outp outn b0 b1 b2 b3 b4 hold vdd vss mekloop_int2_network
 
-* OTA2, half of OTA1
-xota sumn sump outp outn vcm vbp hold vdd vss mekloop_ota scale=1
+* OTA2, half of OTA1 in its input stage, with 8 uA a side in its output stage
+* to drive Rz over integrator 2's swing (mekloop_ota.spice, second stage)
+xota sumn sump outp outn vcm vbp hold vdd vss mekloop_ota scale=1 drive=8
 .ends mekloop_int2

@@ -1,5 +1,5 @@
 * mekloop_ota: Miller two-stage fully differential OTA with resistive CMFB sensing
-.subckt mekloop_ota inp inn outp outn vcm vbp hold vdd vss scale=1
+.subckt mekloop_ota inp inn outp outn vcm vbp hold vdd vss scale=1 drive=5
 
 * Each device is count x scale fingers of one unit width (scale 1 for OTA2
 * at 16 uA, 2 for OTA1 at 32 uA), so every mirror keeps the finger width of
@@ -58,13 +58,17 @@ xm10 nr vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * scale} l=2 nf={scale} ad={4.
 xm11 nb nb vss vss sky130_fd_pr__nfet_01v8 w={1.33 * 2 * scale} l=8 nf={2 * scale} ad={0.386 * 2 * scale} as={0.386 * 2 * scale} pd={3.24 * 2 * scale} ps={3.24 * 2 * scale}
 
 * second stage
-* Driver gm/ID 15, L 1 um, 5 uA per scale. Its gm puts the output pole well
-* above the loop's crossover. The source runs at gm/ID 16 so that it stays
-* saturated with the output at 1.44 V and vdd at 1.71 V.
-xm5p outp xp vss vss sky130_fd_pr__nfet_01v8 w={3.2 * scale} l=1 nf={scale} ad={0.928 * scale} as={0.928 * scale} pd={6.98 * scale} ps={6.98 * scale}
-xm5n outn xn vss vss sky130_fd_pr__nfet_01v8 w={3.2 * scale} l=1 nf={scale} ad={0.928 * scale} as={0.928 * scale} pd={6.98 * scale} ps={6.98 * scale}
-xm6p outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * 5 * scale} l=2 nf={5 * scale} ad={4.06 * 5 * scale} as={4.06 * 5 * scale} pd={28.58 * 5 * scale} ps={28.58 * 5 * scale}
-xm6n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * 5 * scale} l=2 nf={5 * scale} ad={4.06 * 5 * scale} as={4.06 * 5 * scale} pd={28.58 * 5 * scale} ps={28.58 * 5 * scale}
+* Driver gm/ID 15, L 1 um, drive uA per scale (drive fingers of 1 uA in the
+* source). Its gm puts the output pole well above the loop's crossover. The
+* source runs at gm/ID 16 so that it stays saturated with the output at
+* 1.44 V and vdd at 1.71 V. OTA1 keeps 5 uA a scale. OTA2 takes 8 uA since
+* Rz went to 125 kohm: at 5 uA its range at a gain of -1 into Rz shrank to
+* 0.48 to 1.32 V at tt (ota_swing, CI run of 2026-12-22); at 8 uA it reads
+* 0.25 to 1.55 V at tt for 11 uW more (146.5 uW, loop_dc tt).
+xm5p outp xp vss vss sky130_fd_pr__nfet_01v8 w={0.64 * drive * scale} l=1 nf={scale} ad={0.1856 * drive * scale} as={0.1856 * drive * scale} pd={(1.28 * drive + 0.58) * scale} ps={(1.28 * drive + 0.58) * scale}
+xm5n outn xn vss vss sky130_fd_pr__nfet_01v8 w={0.64 * drive * scale} l=1 nf={scale} ad={0.1856 * drive * scale} as={0.1856 * drive * scale} pd={(1.28 * drive + 0.58) * scale} ps={(1.28 * drive + 0.58) * scale}
+xm6p outp vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * drive * scale} l=2 nf={drive * scale} ad={4.06 * drive * scale} as={4.06 * drive * scale} pd={28.58 * drive * scale} ps={28.58 * drive * scale}
+xm6n outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w={14 * drive * scale} l=2 nf={drive * scale} ad={4.06 * drive * scale} as={4.06 * drive * scale} pd={28.58 * drive * scale} ps={28.58 * drive * scale}
 
 * Miller compensation
 * Cc is 0.19 pF per scale for about 20 MHz. Cc and 1/gm5 both scale with the
