@@ -21,7 +21,7 @@ Block diagram
     inp/inn ---/\/\--+--[OTA1]--/\/\--+--[OTA2]-- y2 --> 3 comparators, SR latches
                      |  C1 bank       |                  flip-flops on the falling edge --> d0 d1 d2
             DAC, 3 units a side <----------- d0 d1 d2    one-hot decoder, 24-TG matrix, 7-unit ladder
-    clk, rst_n --> calibration logic <--> replica RC timer --> bank code b3..b0 --> C1, C2 banks
+    clk, rst_n --> calibration logic <--> replica RC timer --> bank code b4..b0 --> C1, C2 banks
 
 Pins
 ----
@@ -142,7 +142,8 @@ error. At 150 ohm on each reference the mean code at 0.40 V moved by +0.081 %FS 
 at tt and +0.098 %FS at ss_cold, about a fifth of dc_tracking's 0.5 %FS, and at 1 kohm by
 +0.70 %FS at tt, past it. Decoupling neither relaxes this nor is needed: at 1 kohm the runs with
 and without 20 pF at each pin agreed within 0.02 %FS. These are ``make ref-impedance`` runs of
-2026-12-22 on the schematic with the extracted quantizer, listed in ``doc/records.rst``.
+2026-12-22 on the schematic with the extracted quantizer, listed in ``doc/records.rst``. They
+were run before the 5-bit bank and have not been run since.
 
 Signal and timing
 -----------------
@@ -159,27 +160,27 @@ Signal and timing
      - design: DAC levels +-VFS and +-VFS/3
    * - Largest stable input
      - 0.475 V DC (0.79 VFS) on the model; a -1.5 dBFS sine and 0.84 VFS DC on the ideal loop
-     - loop model at tt with the blocks' measured values (``make model-records``); the ideal
-       loop (``make design``) holds integrator 2 inside 0.28 to 1.52 V at delays of 0.63 to
-       0.75 Ts and RC -5% to +5%; the sine was not swept on the model
+     - loop model at tt with the blocks' measured values (``make model-records`` of 2026-12-21,
+       before the 5-bit bank); the ideal loop (``make design``) holds integrator 2 inside 0.28
+       to 1.52 V at delays of 0.63 to 0.75 Ts and RC -5% to +5%; the sine was not swept on the
+       model
    * - SQNDR of the transistor loop, -3 dBFS at 12.5 kHz
-     - 72.67 dB at tt, no thermal noise
-     - schematic with the extracted quantizer, ``loop_sine`` with gear integration at trtol 1,
-       outside CI (``signoff sim`` of 2026-12-21, evening); CI's record at xtrtol 2 reads
-       44.9 dB with five flip-flop upsets of the simulator (row sine_tt, pending)
+     - 71.32 dB at tt, no thermal noise
+     - schematic with the extracted quantizer, ``loop_sine`` with gear integration at trtol 1
+       (row sine_tt), the CI run of 2026-12-23 at 04a220e
    * - Peak SNDR, dynamic range
      - 72.0 dB; SNDR above 0 dB from -75 dBFS, so about 75 dB
-     - loop model at tt, level sweep in 5 dB steps (``make model-records``); thermal noise is
-       an estimate from .noise
+     - loop model at tt, level sweep in 5 dB steps (``make model-records`` of 2026-12-21, before
+       the 5-bit bank); thermal noise is an estimate from .noise
    * - DC error over +-0.41 V
      - 0.039 %FS at most
-     - loop model at tt, 2048-clock sinc2 means; the transistor loop's rows dc_tracking and
-       model_agreement are below
+     - loop model at tt, 2048-clock sinc2 means (``make model-records`` of 2026-12-21, before the
+       5-bit bank); the transistor loop's rows dc_tracking and model_agreement are below
    * - Input resistance
-     - 100 kohm a side into the virtual ground at the design value; 89.7 to 110.9 kohm over
+     - 100 kohm a side into the virtual ground at the design value; 83.0 to 119.9 kohm over
        the corners and samples
      - schematic: three 300 kohm res_high_po units in parallel a side; the model bench's
-       passives deck (``gin_p_s``) in the CI run of 2026-12-21, evening, 9 runs
+       passives deck (``gin_p_s``) in the CI run of 2026-12-23 at 04a220e, 9 runs
    * - Loop filter
      - c1 = 0.40, c2 = 1.00, k = 0.5
      - design, ``model/loop_design.py``
@@ -191,24 +192,28 @@ Signal and timing
        14 to 28 clocks and the codes off full scale within 16 to 19; a 31-code sinc2
        decimator within 3 %FS of the input 33 to 47 clocks after the return
      - schematic with the extracted quantizer, ``make overload`` at tt, ss_cold and ff_hot,
-       both signs, 2026-12-22; definitions and figures in ``doc/records.rst``
+       both signs, 2026-12-22, before the 5-bit bank; definitions and figures in
+       ``doc/records.rst``
    * - Output timing
      - d0 to d2 change after the falling edge of clk; sample them on the rising edge
      - extracted quantizer, bench ``quant_decision`` in ``signoff/quantizer.toml``
    * - Calibration time
-     - 35 clocks from rst_n rising to cal_done (at most 36 by the logic)
-     - schematic, bench ``cal``; RTL, bench ``logic_bench``
+     - 33 clocks from rst_n rising to cal_done (at most 33 by the logic)
+     - schematic, bench ``cal`` (row cal_time, 32.96 clocks at every corner), the CI run of
+       2026-12-23 at 04a220e; RTL, bench ``logic_bench``
    * - Input-referred offset, untrimmed
      - sigma 0.77 %FS (4.6 mV) about a mean of +0.06 %FS at every corner, so about half of
        all dice (52%) exceed the 0.5 %FS of dc_tracking; without mismatch the loop meets it
      - schematic, bench ``ota_offset``, 8 samples at each of tt, ss_cold and ff_hot
        (``make offset``, 2026-12-22): twice OTA1's offset, because Rin equals the DAC's
-       resistance, with 0.02 %FS from the DAC units' mismatch; listed in ``signoff/pending``
+       resistance, with 0.02 %FS from the DAC units' mismatch; listed in ``signoff/pending``.
+       The CI run's 8 samples at tt give a sigma of 0.88 %FS about +0.25 %FS (table below)
    * - SNDR after a temperature change without recalibration
-     - 70.30 dB at worst, -3 dBFS
-     - loop model, row sndr_drift: every resistor moved by res_high_po's drift from -20 to
-       105 C either way (x 1.070, x 0.935), capacitors and bank code held, 9 runs
-       (``signoff sim`` of the model bench, 2026-12-22)
+     - 71.29 dB at worst, -3 dBFS
+     - loop model: every resistor moved by res_high_po's drift from -20 to 105 C either way
+       (x 1.070, x 0.935), capacitors and bank code held, 9 runs of the model bench in the CI
+       run of 2026-12-23 at 04a220e (ff_hot, sample 3, calibrated cold and run hot); row
+       sndr_drift judges the runs at tt, 71.75 dB at worst
 
 Rows and figures
 ----------------
@@ -216,8 +221,9 @@ Rows and figures
 Min and Max are the least and greatest value of each row over the corners, inputs and mismatch
 samples it was run at, and Typ is the median at tt. For a comparator offset row the value is the
 sigma of its 30 samples, and for ota1_offset Min and Max are the samples' mean minus and plus
-three sigma. The loop rows run the whole modulator on transistors, with the
-calibration logic in Icarus through d_cosim.
+three sigma. For dc_tracking the mean code is a 128-clock mean with triangular weights (a sinc2
+decimator of two 64-clock boxcars), window from clock 44, against vin/VFS. The loop rows run the
+whole modulator on transistors, with the calibration logic in Icarus through d_cosim.
 
 .. include:: datasheet_tables.rst
 
@@ -239,10 +245,10 @@ Calibration and temperature
 The bank code is set once, at the end of each calibration, and holds until the next. Because
 res_high_po drifts and the MIM capacitors do not, a part calibrated at -20 C and run at 105 C has
 every resistor about 7.0% high on top of the rounding that the search leaves, and one calibrated
-hot and run cold about 6.5% low. The loop model holds 68 dB over both (row sndr_drift, 70.30 dB
-at worst), so no recalibration is needed for SNDR. Row rc_residual does not hold across such a
-change, because it judges the RC at the temperature of calibration. A pulse on rst_n repeats the
-calibration, and cal_done rises again 35 clocks after its release. The integrators are held
+hot and run cold about 6.5% low. The loop model holds 68 dB over both (71.29 dB at worst over
+the three corners), so no recalibration is needed for SNDR. Row rc_residual does not hold across
+such a change, because it judges the RC at the temperature of calibration. A pulse on rst_n repeats the
+calibration, and cal_done rises again 33 clocks after its release. The integrators are held
 meanwhile and released at cal_done with the input applied, so the loop then recovers as from an
 overload (see Overload recovery above) before its codes can be used.
 
@@ -250,7 +256,8 @@ Plots
 -----
 
 The model's plots come from ``make model-records`` (``model/records.py``): the blocks of one
-``model`` run at tt without mismatch, then long records on the model, run on 2026-12-21.
+``model`` run at tt without mismatch, then long records on the model, run on 2026-12-21. These
+records were run before the 5-bit bank and R2 = 125 kohm, and have not been run since.
 
 .. image:: plots/model_spectrum.png
    :alt: model spectrum
@@ -274,9 +281,10 @@ a transfer the circuit has: the largest stable input is given under Signal and t
    :alt: calibration code against RC spread
 
 The bank code that the rounding search picks against the RC spread, and the RC error left, as
-computed from the bank's plate counts (18 + code plates, 24 at the design value). The
-transistor figures at the corners are the rows rc_residual and rc_residual_code0 above, and the
-RTL's search is checked over the whole range by ``logic_bench``.
+computed from the 4-bit bank's plate counts of that run (18 + code plates, 24 at the design
+value). The transistor figures at the corners of the 5-bit bank are the rows rc_residual,
+rc_residual_code0 and rc_residual_code31 above, and the RTL's search is checked over the whole
+range by ``logic_bench``.
 
 .. image:: plots/model_sndr_rc.png
    :alt: SNDR against RC spread
@@ -286,8 +294,8 @@ SNDR on the model at tt against the RC spread, with the code held at 6 and after
 .. image:: plots/loop_sine_tt.png
    :alt: transistor loop spectrum
 
-The transistor loop's 1024-clock record at tt with gear integration, outside CI, 72.67 dB
-(``tools/plot_spectrum.py`` on that run's bitstream).
+The transistor loop's 1024-clock record at tt with gear integration, 71.32 dB, in the CI run of
+2026-12-23 at 04a220e (``tools/plot_spectrum.py`` on that run's bitstream).
 
 .. image:: plots/quantizer_layout.png
    :alt: quantizer layout

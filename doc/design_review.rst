@@ -68,8 +68,8 @@ First review
      - Each unit is ten W = 2 um, L = 183.6 um segments, 3672 um2 in all (0.059% with the
        kit's 0.0355/sqrt(W L)).
      - The sizes in ``spice/mekloop_runit.spice``; the model's ``sndr`` row, with each unit's
-       own resistance from three fixed-seed mismatch samples at every corner (70.74 dB at
-       worst, ss_cold).
+       own resistance from three fixed-seed mismatch samples at every corner (72.37 dB at
+       worst, ff_hot, CI run of 2026-12-23 at 04a220e).
    * - F8
      - moderate
      - Done at 38 clocks plus the synchronizer exceeds 40 clocks.
