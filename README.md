@@ -243,11 +243,12 @@ the transistor loop and then the model half on the same input.
 | quant_retime (`signoff/quantizer.toml`) | the retiming flip-flops' hold and capture on the extracted quantizer | retime_hold, retime_capture | 3 | 0.4 to 0.5 |
 
 The minutes are from the CI run of 2026-12-23 at 04a220e (`.ci/run` on a clean clone, eight
-cores, empty HOME), each from its run folder's file times. The other runs shared the eight cores
-until 8.4 minutes in, and loop_sine then ran alone. The whole run took 19.8 minutes and 80.4 core-minutes of CPU time, against the budget of
-150 core-minutes and about 40 minutes. mekloop's rows took 17.3 minutes and its three faults
-2.0 minutes, with `signoff/quantizer.toml` beside them. loop_sine started 6.6 minutes in and set
-the wall time. The transistor loop costs 0.62 to 0.84 s a simulated clock in loop_dc and 0.60 s
+cores, empty HOME), each from its run folder's file times. The whole run took 19.8 minutes and
+80.4 core-minutes of CPU time, against the budget of 150 core-minutes and about 40 minutes.
+mekloop's rows took 17.3 minutes and its three faults 2.0 minutes, with `signoff/quantizer.toml`
+beside them. Counted from the start of mekloop's rows, the other runs shared the eight cores
+until 8.4 minutes, and loop_sine, which started at 6.6 minutes, then ran alone and set the wall
+time. The transistor loop costs 0.62 to 0.84 s a simulated clock in loop_dc and 0.60 s
 in loop_sine, with gear integration at trtol 1. Every loop record is checked clock by clock
 against the comparators' latched decisions (rows loop_retime and sine_retime), and
 `doc/failures.rst` describes the flip-flop upsets that this check found under the trapezoidal
