@@ -569,6 +569,14 @@ Quantizer
      - The supply's vector was read before the transient had started.
      - It is read at the first stop.
      - ``quant_retime``, tt
+   * - The kit's KLayout deck, with its front-end rules on, found the last PMOS of the
+       reference matrix enclosed by psdm by 0.025 um at its right edge, against 0.125 um
+       (the deck's n/psdm.5a, reported as psd.5a in issue 20).
+     - The matrix's implants ended where its last NMOS ends, 0.73 um past the column, and the
+       PMOS of 0.35 um gate is 0.2 um longer and starts 0.1 um earlier.
+     - Each row's implants run to that row's own last diffusion edge.
+     - ``klayout -b -r sky130A.lydrc`` with FEOL = true, on ``build/layout/mekloop_quantizer.gds``
+       (2026-12-24)
 
 Loop model
 ----------

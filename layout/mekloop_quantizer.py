@@ -439,12 +439,14 @@ def matrix(x0, n_row, p_row):
     x = x0
     for ref, tap in MATRIX:
         for k in range(4):
-            n_row.device(x, 2, 0.15, [TAPS[tap(k)], f"o{k}", ref])
-            p_row.device(x - 0.1, 2, 0.35, [TAPS[tap(k)], f"o{k}n", ref])
+            n_end = n_row.device(x, 2, 0.15, [TAPS[tap(k)], f"o{k}", ref])
+            p_end = p_row.device(x - 0.1, 2, 0.35, [TAPS[tap(k)], f"o{k}n", ref])
             x += 1.7
-    for row, layer in ((n_row, "nsdm"), (p_row, "psdm")):
-        row.implant(layer, x0 - 0.1, x - 1.7 + 0.73)
-        row.implant("lvtn", x0 - 0.1, x - 1.7 + 0.73)
+    # each row's implants run to its own last diffusion edge: a PMOS of
+    # 0.35 um is 0.93 um of diffusion, 0.2 um longer than an NMOS of 0.15 um
+    for row, layer, end in ((n_row, "nsdm", n_end), (p_row, "psdm", p_end)):
+        row.implant(layer, x0 - 0.1, end)
+        row.implant("lvtn", x0 - 0.1, end)
     return x
 
 
