@@ -443,7 +443,8 @@ def matrix(x0, n_row, p_row):
             p_end = p_row.device(x - 0.1, 2, 0.35, [TAPS[tap(k)], f"o{k}n", ref])
             x += 1.7
     # each row's implants run to its own last diffusion edge: a PMOS of
-    # 0.35 um is 0.93 um of diffusion, 0.2 um longer than an NMOS of 0.15 um
+    # 0.35 um gate has 0.93 um of diffusion and starts 0.1 um left of its
+    # NMOS of 0.15 um gate, which has 0.73 um
     for row, layer, end in ((n_row, "nsdm", n_end), (p_row, "psdm", p_end)):
         row.implant(layer, x0 - 0.1, end)
         row.implant("lvtn", x0 - 0.1, end)
@@ -476,6 +477,7 @@ RETIME_LOCAL = ["cb", "c", "m", "mb", "mf", "s", "sf"]
 
 def retime(x0, n_row, p_row):
     x = x0
+    end = {}
     for name, d, q in (("f0", "ql", "d0"), ("f1", "qm", "d1"), ("f2", "qh", "d2")):
         net = {k: f"{name}.{k}" for k in RETIME_LOCAL}
         net.update(d=d, q=q, clk="clkn", vss="vss", vdd="vdd")
@@ -483,10 +485,11 @@ def retime(x0, n_row, p_row):
             for row, device, rail in ((n_row, n_device, "vss"), (p_row, p_device, "vdd")):
                 if device:
                     nets, w = device
-                    row.device(x, w, 0.15, [net[k] for k in nets], rail=(rail,))
+                    end[row.kind] = row.device(x, w, 0.15, [net[k] for k in nets], rail=(rail,))
             x += 1.7
-    n_row.implant("nsdm", x0, x - 1.7 + 0.73)
-    p_row.implant("psdm", x0, x - 1.7 + 0.73)
+    # as in the matrix, each row's implant runs to its own last diffusion edge
+    n_row.implant("nsdm", x0, end["n"])
+    p_row.implant("psdm", x0, end["p"])
     return x
 
 
